@@ -1,0 +1,182 @@
+Clock generator timing
+
+.param vcm = {vdd/2}
+.param step = 0.5m
+.param period = 31.25n
+.param duty = 0.5
+
+* Supplies
+vsupply vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* Clock pin through 50 ohm with 100 ps edges
+vclock clocksource 0 pulse(0 {vdd} 2n 100p 100p {duty*period-100p} {period})
+rclock clocksource clkpin 50
+cpad clkpin 0 100f
+
+xdut vdd 0 clkpin ck ph strobe q s sb bs clockgen
+
+* Cosine reference divider as the load on CK and the source of PH
+xdivider ck phnext 0 0 vlogic vlogic ph phnext sky130_fd_sc_hd__dfxbp_1
+cwireck ck 0 20f
+cwireph ph 0 10f
+
+* Comparator on STROBE, its input changing 12 ns after each CLK rising edge
+* A 500 ohm source settles the 1 mV steps within the reset phase at every corner.
+vinp inpsource 0 pwl(
++ 0 {vcm+step}
++ 45.25n {vcm+step} 45.35n {vcm+step}
++ 76.50n {vcm+step} 76.60n {vcm-step}
++ 107.75n {vcm-step} 107.85n {vcm+step}
++ 139.00n {vcm+step} 139.10n {vcm-step}
++ 170.25n {vcm-step} 170.35n {vcm-step}
++ 201.50n {vcm-step} 201.60n {vcm+step}
++ 232.75n {vcm+step} 232.85n {vcm+step}
++ 264.00n {vcm+step} 264.10n {vcm+step}
++ 295.25n {vcm+step} 295.35n {vcm-step}
++ 326.50n {vcm-step} 326.60n {vcm-step}
++ 357.75n {vcm-step} 357.85n {vcm+step}
++ )
+vinn innsource 0 pwl(
++ 0 {vcm-step}
++ 45.25n {vcm-step} 45.35n {vcm-step}
++ 76.50n {vcm-step} 76.60n {vcm+step}
++ 107.75n {vcm+step} 107.85n {vcm-step}
++ 139.00n {vcm-step} 139.10n {vcm+step}
++ 170.25n {vcm+step} 170.35n {vcm+step}
++ 201.50n {vcm+step} 201.60n {vcm-step}
++ 232.75n {vcm-step} 232.85n {vcm-step}
++ 264.00n {vcm-step} 264.10n {vcm-step}
++ 295.25n {vcm-step} 295.35n {vcm+step}
++ 326.50n {vcm+step} 326.60n {vcm+step}
++ 357.75n {vcm+step} 357.85n {vcm-step}
++ )
+rinp inpsource inp 500
+cinp inp 0 1p
+rinn innsource inn 500
+cinn inn 0 1p
+xcomparator vlogic 0 inp inn strobe q qb comparator
+cwirestrobe strobe 0 20f
+
+* Steering gates of two DAC arrays on each of S and SB
+cgates s 0 100f
+cgatesb sb 0 100f
+
+* BS pad driver
+cwirebs bs 0 20f
+xbsload bs 0 0 vlogic vlogic bsout sky130_fd_sc_hd__buf_2
+
+.save v(vdd) v(clkpin) v(ck) v(ph) v(strobe) v(q) v(s) v(sb) v(bs) v(xdut.captured) i(vsupply)
+.tran 20p {12*period+2n}
+
+.control
+let worst_settle = 0
+let worst_overlap = 0
+let errors = 0
+foreach dutycycle 0.45 0.5 0.55
+  alterparam duty = $dutycycle
+  reset
+  run
+
+  * Measure the supply power over whole cycles
+  let tfrom = 2e-9 + 2*31.25e-9
+  let tto = 2e-9 + 12*31.25e-9
+  meas tran isupply avg i(vsupply) from=$&tfrom to=$&tto
+  meas tran vsupply_avg avg v(vdd) from=$&tfrom to=$&tto
+  let power = -isupply*vsupply_avg*1e6
+  set power_text = "$&power"
+
+  * Resample on a uniform grid for the window searches
+  linearize v(vdd) v(clkpin) v(ck) v(ph) v(strobe) v(q) v(s) v(sb) v(bs) v(xdut.captured)
+  let step = time[1] - time[0]
+  let window = floor(10e-9/step)
+  let index = vector(window + 1)
+  meas tran vs avg v(vdd) from=0 to=1n
+  let vh = vs/2
+  let d_sum = 0
+  let d_fall_sum = 0
+  let settle_max = 0
+  let overlap_max = 0
+  let bs_delay_max = 0
+  let ph_setup_min = 1
+  let capture_setup_min = 1
+  let steer_errors = 0
+  let bs_errors = 0
+  let cycle = 2
+  while cycle < 10
+    let tbegin = 2e-9 + cycle*31.25e-9
+
+    * Measure the strobe delay from both CLK edges
+    meas tran tclkfall when v(clkpin)=$&vh fall=1 from=$&tbegin
+    meas tran tstrobe when v(strobe)=$&vh rise=1 from=$&tclkfall
+    meas tran tclkrise when v(clkpin)=$&vh rise=1 from=$&tclkfall
+    meas tran tstrobefall when v(strobe)=$&vh fall=1 from=$&tclkrise
+    meas tran tphchange when v(ph)=$&vh cross=1 from=$&tbegin
+    let d_sum = d_sum + tstrobe - tclkfall
+    let d_fall_sum = d_fall_sum + tstrobefall - tclkrise
+    let ph_setup_min = min(ph_setup_min, tstrobe - tphchange)
+    let capture_setup_min = min(capture_setup_min, tclkrise + 31.25e-9 - tstrobefall)
+
+    * Find the last crossing of S and SB within 10 ns of the strobe
+    * and the time in which both sit on the same side of mid-supply
+    let first = floor(tstrobe/step)
+    let last = first + window
+    let trace_s = v(s)[$&first,$&last]
+    let trace_sb = v(sb)[$&first,$&last]
+    let final_s = trace_s[$&window]
+    let final_sb = trace_sb[$&window]
+    let wrong_s = (abs(trace_s - final_s) gt vh)*index
+    let wrong_sb = (abs(trace_sb - final_sb) gt vh)*index
+    let settle_s = (maximum(wrong_s) + 1)*step
+    let settle_sb = (maximum(wrong_sb) + 1)*step
+    let settle_max = max(settle_max, max(settle_s, settle_sb))
+    let same = (trace_s gt vh) eq (trace_sb gt vh)
+    let overlap_max = max(overlap_max, mean(same)*(window + 1)*step)
+
+    * Check S against Q and the phase at the strobe
+    meas tran q_end find v(q) at=$&tstrobefall
+    let phase_at = tstrobe - 0.1e-9
+    meas tran ph_at find v(ph) at=$&phase_at
+    let expect_s = (q_end gt vh) ne (ph_at gt vh)
+    let steer_errors = steer_errors + ((final_s gt vh) ne expect_s) + ((final_sb gt vh) eq expect_s)
+
+    * Check that BS carries this bit two CLK edges later
+    let second_rise = tclkrise + 31.25e-9
+    let first_bs = floor(second_rise/step)
+    let last_bs = first_bs + window
+    let trace_bs = v(bs)[$&first_bs,$&last_bs]
+    let final_bs = trace_bs[$&window]
+    let wrong_bs = (abs(trace_bs - final_bs) gt vh)*index
+    let bs_delay_max = max(bs_delay_max, (maximum(wrong_bs) + 1)*step)
+    let bs_errors = bs_errors + ((final_bs gt vh) ne (q_end gt vh))
+
+    let cycle = cycle + 1
+  end
+
+  let d_ns = d_sum/8*1e9
+  let d_fall_ns = d_fall_sum/8*1e9
+  let steer_settle_ns = settle_max*1e9
+  let steer_overlap_ps = overlap_max*1e12
+  let bs_delay_ns = bs_delay_max*1e9
+  let ph_setup_ns = ph_setup_min*1e9
+  let capture_setup_ns = capture_setup_min*1e9
+  set tag = $dutycycle
+  echo "duty $tag"
+  echo "d_ns = $&d_ns"
+  echo "d_fall_ns = $&d_fall_ns"
+  echo "steer_settle_ns = $&steer_settle_ns"
+  echo "steer_overlap_ps = $&steer_overlap_ps"
+  echo "bs_delay_ns = $&bs_delay_ns"
+  echo "ph_setup_ns = $&ph_setup_ns"
+  echo "capture_setup_ns = $&capture_setup_ns"
+  echo "steer_errors = $&steer_errors"
+  echo "bs_errors = $&bs_errors"
+  echo "power_uw = $power_text"
+  let worst_settle = max(worst_settle, steer_settle_ns)
+  let worst_overlap = max(worst_overlap, steer_overlap_ps)
+  let errors = errors + steer_errors + bs_errors
+end
+echo "worst_steer_settle_ns = $&worst_settle"
+echo "worst_steer_overlap_ps = $&worst_overlap"
+echo "total_errors = $&errors"
+.endc

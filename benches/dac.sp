@@ -1,0 +1,146 @@
+macsig CBSS DAC charge, + - - + bit pattern
+
+.include benches/ports.inc
+
+.param strobe_guess = 7n
+.param cycles = 64
+
+* Supply and reference values for the measurements
+Vdd vdd 0 {vdd}
+Vvref_nominal vref_nominal 0 {vref}
+
+* Inputs shorted at 0.9 V through 100 ohm
+Vinp inp_source 0 0.9
+Rinp inp_source inp 100
+Rinn inp_source inn 100
+Vtest test 0 0
+
+* Bit pattern + - - + at the comparator, changing half a clock after each strobe
+Vbit_p bit_p_source 0 pulse(0.88 0.92 {ts/4 + strobe_guess - ts/2 + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
+Vbit_n bit_n_source 0 pulse(0.92 0.88 {ts/4 + strobe_guess - ts/2 + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
+Rbit_p bit_p_source bit_p 5k
+Rbit_n bit_n_source bit_n 5k
+
+* Blocks around the first integrator
+xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 bias
+xclock vdd 0 clk ck ph strobe q s sb bs clockgen
+xcosine vdd 0 vref ck ib3 ib4 vr vrb ph cosine_ref
+xcomparator vdd 0 bit_p bit_n strobe q qb comparator
+xint1 vdd 0 inp inn test vcm ib1 vr vrb s sb y1p y1n int1_core
+xint2 vdd 0 y1p y1n vcm ib2 vr vrb s sb y2p y2n int2
+
+* Comparator input standing in as int2's load
+Cy2p y2p 0 20f
+Cy2n y2n 0 20f
+
+* Set start: first integrator at its common mode
+.ic v(y1p)=0.9 v(y1n)=0.9
+
+.tran 0.125n {cycles*ts} 0 1n
+
+.control
+save v(vdd) v(vref_nominal) v(strobe) v(vr) v(vrb) v(s) v(y1p) v(y1n)
+run
+
+* Resample on the 0.125 ns grid for indexing
+let y1 = v(y1p) - v(y1n)
+let vr_level = v(vr)
+let steer = v(s)
+let strobe_wave = v(strobe)
+let supply = v(vdd)
+let vref_wave = v(vref_nominal)
+linearize y1 vr_level steer strobe_wave supply vref_wave
+
+* Strobe delay after the clock falling edge
+meas tran vdd_end find supply at=1.9u
+let strobe_level = vdd_end/2
+meas tran strobe_last when strobe_wave=$&strobe_level rise=last
+let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
+print strobe_delay
+
+* Sample the integrator and VR on each strobe of the last 32 clocks
+meas tran vref_value find vref_wave at=1u
+let first = 32
+let index = 0
+let rising_plus = 0
+let rising_minus = 0
+let falling_plus = 0
+let falling_minus = 0
+let counted = 0
+let opening_sample = floor((0.75*31.25e-9 + strobe_delay + first*31.25e-9)/0.125e-9)
+let starting_level = y1[opening_sample]
+print starting_level
+while index < 28
+  let moment = 0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9
+  let here = floor(moment/0.125e-9)
+  let next = floor((moment + 31.25e-9)/0.125e-9)
+  let step = y1[next] - y1[here]
+  let pattern = (first + index) - 4*floor((first + index)/4)
+  if vr_level[here] < vref_value/2
+    if pattern = 0 | pattern = 3
+      let rising_plus = rising_plus + step
+    else
+      let rising_minus = rising_minus + step
+    end
+  else
+    if pattern = 0 | pattern = 3
+      let falling_plus = falling_plus + step
+    else
+      let falling_minus = falling_minus + step
+    end
+  end
+  let index = index + 1
+end
+let charge_rising = abs(rising_plus - rising_minus)/2/7
+let charge_falling = abs(falling_plus - falling_minus)/2/7
+print charge_rising charge_falling
+
+* Steering edge against the plateau, over the strobes where S moves
+let steer_level = vdd_end/2
+let after_start_ns = 1e3
+let before_end_ns = 1e3
+let index = 0
+while index < 28
+  let here = floor((0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9)/0.125e-9)
+  let level = vr_level[here]
+  let edge = here - 16
+  let found = 0
+  while edge < here + 120 & found = 0
+    let following = edge + 1
+    if (steer[edge] - steer_level)*(steer[following] - steer_level) < 0
+      let found = edge
+    end
+    let edge = edge + 1
+  end
+  if found > 0
+    let opening = here
+    while abs(vr_level[opening] - level) < 0.0025*vref_value & opening > here - 160
+      let opening = opening - 1
+    end
+    let closing = here
+    while abs(vr_level[closing] - level) < 0.0025*vref_value & closing < here + 160
+      let closing = closing + 1
+    end
+    let early = (found - opening)*0.125
+    let late = (closing - found)*0.125
+    if early < after_start_ns
+      let after_start_ns = early
+    end
+    if late < before_end_ns
+      let before_end_ns = late
+    end
+  end
+  let index = index + 1
+end
+let steer_after_plateau_start_ns = after_start_ns
+let steer_before_plateau_end_ns = before_end_ns
+print steer_after_plateau_start_ns steer_before_plateau_end_ns
+
+* Coefficient from the differential step 2 Q / C_int1, against the unit ratio 1/5
+let coefficient = (charge_rising + charge_falling)/2/2/vref_value
+let coefficient_error_pct = 100*(coefficient/0.2 - 1)
+let half_period_mismatch_pct = 200*(charge_rising - charge_falling)/(charge_rising + charge_falling)
+print coefficient coefficient_error_pct half_period_mismatch_pct
+.endc
+
+.end

@@ -1,0 +1,73 @@
+macsig start-up from a 1 us supply ramp
+
+.include circuits/macsig.spice
+.include benches/ports.inc
+
+* Supply ramp with clock and bias present
+Vdd vdd 0 pwl(0 0 1u {vdd})
+
+* Input at zero around 0.9 V, 100 ohm each side
+Vinp inp_source 0 0.9
+Vinn inn_source 0 0.9
+Rinp inp_source inp 100
+Rinn inn_source inn 100
+Vtest test 0 0
+
+xdut vdd 0 vref ibias clk inp inn test bs macsig
+
+.tran 0.125n 3u 0 1n
+
+.control
+save v(vdd) v(vref) v(xdut.strobe) v(xdut.vr) v(xdut.vrb) v(xdut.vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+run
+
+* Resample on the 0.125 ns grid for indexing
+let supply = v(vdd)
+let strobe_wave = v(xdut.strobe)
+let vr = v(xdut.vr)
+let cm1 = (v(xdut.y1p) + v(xdut.y1n))/2 - v(xdut.vcm)
+let cm2 = (v(xdut.y2p) + v(xdut.y2n))/2 - v(xdut.vcm)
+let y1 = v(xdut.y1p) - v(xdut.y1n)
+let vref_pin = v(vref)
+linearize supply strobe_wave vr cm1 cm2 y1 vref_pin
+
+* Find the supply's 90% point and the strobe delay after the last clock falling edge
+meas tran vdd_end find supply at=2.95u
+let vdd_90 = 0.9*vdd_end
+meas tran ramp_90 when supply=$&vdd_90 rise=1
+let strobe_level = vdd_end/2
+meas tran strobe_last when strobe_wave=$&strobe_level rise=last
+let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
+print strobe_delay
+
+* Sample each strobe and keep the last one out of its settled window
+let last_bad = ramp_90
+let index = 0
+while index < 94
+  let moment = 0.75*31.25e-9 + strobe_delay + index*31.25e-9
+  let sample = floor(moment/0.125e-9)
+  let high = abs(vr[sample] - vref_pin[sample])
+  let low = abs(vr[sample])
+  let plateau = high
+  if low < high
+    let plateau = low
+  end
+  if plateau > 0.0025*vref_pin[sample]
+    let last_bad = moment
+  end
+  if abs(cm1[sample]) > 0.02
+    let last_bad = moment
+  end
+  if abs(cm2[sample]) > 0.02
+    let last_bad = moment
+  end
+  if abs(y1[sample]) > 0.8
+    let last_bad = moment
+  end
+  let index = index + 1
+end
+let settle_us = 1e6*(last_bad - ramp_90)
+print settle_us
+.endc
+
+.end

@@ -1,0 +1,62 @@
+macsig test mode, TEST high with the inputs driven at +FS
+
+.include circuits/macsig.spice
+.include benches/ports.inc
+
+.param settle = {48*ts}
+.param count = 256
+
+* Supply
+Vdd vdd 0 {vdd}
+
+* Input at +FS around 0.9 V, 100 ohm each side
+Vinp inp_source 0 1.4
+Vinn inn_source 0 0.4
+Rinp inp_source inp 100
+Rinn inn_source inn 100
+Vtest test 0 {vdd}
+
+xdut vdd 0 vref ibias clk inp inn test bs macsig
+
+.tran 0.125n {settle + (count + 1)*ts} 0 1n
+
+.control
+save v(bs) v(vdd) v(vref) i(vdd) i(vref) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+run
+
+* Resample on the 0.125 ns grid for indexing
+let supply_power = -v(vdd)*i(vdd) - v(vref)*i(vref)
+let y1 = v(xdut.y1p) - v(xdut.y1n)
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+let bitstream = v(bs)
+linearize supply_power y1 y2 bitstream
+
+* Power from VDD and VREF over the counted clocks
+let start = 48*31.25e-9
+let stop = start + 256*31.25e-9
+meas tran power avg supply_power from=$&start to=$&stop
+let power_mw = 1000*power
+print power_mw
+
+* Integrator swings, differential
+meas tran y1_max max y1 from=$&start to=$&stop
+meas tran y1_min min y1 from=$&start to=$&stop
+meas tran y2_max max y2 from=$&start to=$&stop
+meas tran y2_min min y2 from=$&start to=$&stop
+
+* Count ones, sampling BS midway between clock rising edges
+let index = 0
+let ones = 0
+while index < 256
+  let sample = floor((start + (index + 0.75)*31.25e-9)/0.125e-9)
+  if bitstream[sample] > 0.85
+    let ones = ones + 1
+  end
+  let index = index + 1
+end
+let ones_density = ones/256
+print ones
+print ones_density
+.endc
+
+.end

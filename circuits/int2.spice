@@ -1,0 +1,65 @@
+* Second integrator
+
+.include ota_fc.spice
+.include cbss_dac.spice
+
+.subckt int2 VDD VSS INP INN VCM IB VR VRB S SB OUTP OUTN
+xcore VDD VSS INP INN VCM IB VR VRB S SB OUTP OUTN OUTP OUTN int2_open
+.ends int2
+
+* The OTA drives DRIVEP and DRIVEN, everything else hangs on OUTP and OUTN.
+* int2 ties them, and the loop bench breaks the loop between them.
+.subckt int2_open VDD VSS INP INN VCM IB VR VRB S SB OUTP OUTN DRIVEP DRIVEN
+
+* Input resistors
+xrp1 INP rinp1 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment, 39 kohm
+xrp2 rinp1 rinp2 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment
+xrp3 rinp2 rinp3 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment
+xrp4 rinp3 vgp VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment, 156 kohm with C_int2 gives Ts/0.4 and loads OTA1 lightly
+xrn1 INN rinn1 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
+xrn2 rinn1 rinn2 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
+xrn3 rinn2 rinn3 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
+xrn4 rinn3 vgn VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
+
+* OTA2
+xota VDD VSS vgp vgn DRIVEP DRIVEN OUTP OUTN VCM IB ota_fc k=0.5 wi=20 li=1 nfi=2
+
+* Integrating capacitors
+xcip1 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit, same as the DAC2 unit
+xcip2 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit
+xcip3 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit
+xcip4 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit
+xcip5 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit
+xcip6 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit
+xcip7 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit
+xcip8 vgp OUTN sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ C_int2 unit, 8 x C_dac2
+xcin1 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin2 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin3 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin4 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin5 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin6 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin7 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+xcin8 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
+
+* DAC2
+* The DAC's VGP is the summing node that moves OUTP, which is vgn here.
+xdac VR VRB S SB vgn vgp VDD VSS cbss_dac w=5.44 l=5.44 wn=8 wp=8
+
+* Estimated wire loads
+cwire_inp INP VSS 10f
+cwire_inn INN VSS 10f
+cwire_rinp1 rinp1 VSS 1f
+cwire_rinp2 rinp2 VSS 1f
+cwire_rinp3 rinp3 VSS 1f
+cwire_rinn1 rinn1 VSS 1f
+cwire_rinn2 rinn2 VSS 1f
+cwire_rinn3 rinn3 VSS 1f
+cwire_vgp vgp VSS 8f
+cwire_vgn vgn VSS 8f
+cwire_outp OUTP VSS 10f
+cwire_outn OUTN VSS 10f
+cwire_vcm VCM VSS 5f
+cwire_ib IB VSS 5f
+
+.ends int2_open

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of the modulator was reviewed against the specification before any circuit was drawn. Each finding
+below names the case that failed, its severity, what changed and the test or run that covers it now. A later
+part that is not built yet stands in ``signoff/pending`` until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The bit was strobed mid-period and registered a full period later, so the CBSS pulse sat a whole
+       period after its strobe. Two DAC coefficients could not restore the noise transfer function (62 to
+       64 dB SQNR at -6 dBFS).
+     - Serious
+     - The strobe and the retimed phase act on the cosine plateau, and the steering follows the SR latch
+       directly, so the pulse is centred half a period after its strobe. Quantization noise is budgeted at
+       120 uV, with direct feedback of the previous bit as the fallback.
+     - ``dac`` prints the steering edge against the plateau. ``model_sndr`` and ``model_sndr_no_jitter``
+       take the measured loop timing once the model lands.
+   * - R2
+     - With a 90 degree filter lag, the cosine never reached the clipping levels at ss_cold or at the hot,
+       high-RC, low-supply crossing, so the half-period charge fell 5 to 14% short.
+     - Serious
+     - Filter poles three to five times above 16 MHz, 0.65 to 0.95 V at the buffer input, a complementary
+       input pair, no junction on the AC-coupled node, and the strobe delayed onto the plateau centre.
+     - ``cosine_loop`` prints amplitude, plateau half-width, levels and lag at each corner.
+       ``dac_coefficient`` at every corner.
+   * - R3
+     - A mismatch m between positive and negative half-period charge folds the noise near fs/2 into the
+       band. At the row's 0.5% this costs 7 to 8 dB of SNDR, and the model had no such term.
+     - Serious
+     - Mean plus three sigma of m is budgeted at 0.05%. Both arrays act in every half-period, so capacitor
+       mismatch moves only the common mode, and VR and VRB come from identical paths.
+     - ``dac`` compares rising and falling half-periods for the same bit over 30 seeds
+       (``dac_half_period_mismatch``). The model takes m once it lands.
+   * - R4
+     - The product of R_in and C_dac1 moves from +24% to -21% at the locked corners and from +36% to -28%
+       at the crossings, which puts the density at +0.25 FS outside its window at the crossings and
+       overloads the loop at +-1.0 V where full scale shrinks.
+     - Serious
+     - Large MIM units, the typical full scale centred in its window, a usable input range of +-0.65 V in
+       the datasheet, and the crossings run with any miss listed. A trim of R_in is the mend if the
+       crossings must hold.
+     - ``density`` and ``density_typ`` in CI. The crossing runs are recorded in the datasheet.
+   * - R5
+     - A shunt mux ahead of R_in left 9% of a driven input on the integrator, and no run entered test mode.
+     - Serious
+     - The mux sits at the virtual-ground end of R_in and swaps in a matched resistor from VCM, each gate
+       below 0.3% of R_in.
+     - ``testmode_density`` (whole modulator, TEST high, inputs at +FS through 100 ohm).
+   * - R6
+     - Seeded offset and DAC runs started from a railed first integrator, because OTA1 has no DC feedback.
+     - Serious
+     - The offset comes from an operating point of int1_core in a fixture closed at DC. The DAC run starts
+       from a set state and uses a + - - + bit pattern.
+     - ``int1_offset_sigma`` and ``dac_half_period_mismatch``, each printing its starting output level.
+   * - R7
+     - The CPU time of CI did not fit 30 minutes on 8 cores.
+     - Serious
+     - A table of benches, corners, samples and CPU minutes, with operating points for offset and short DAC
+       samples.
+     - The CPU time of each bench is compared with the table at each landing.
+   * - m1
+     - A bias source of 10 uA with 1 Mohm in parallel lost 7% at a diode-connected pin.
+     - Minor
+     - The bench source has 10 Mohm and 1 pF.
+     - Every whole-modulator bench uses that source.
+   * - m2
+     - Plateaus within 0.3% did not fit the 0.5% swing budget.
+     - Minor
+     - Plateaus are held within 0.25%.
+     - ``cosine_loop`` and ``startup`` use the 0.25% window.
+   * - m3
+     - ``.noise`` cannot show buffer noise that the steering folds down from 16, 48 and 80 MHz.
+     - Minor
+     - The model adds it from the buffers' noise densities at those frequencies.
+     - The model bench, once it lands.
+   * - m4
+     - ``density_typ`` and ``int1_offset_sigma`` are schematic rows, but run on the extracted core once it
+       is drawn.
+     - Minor
+     - Kept, because it is stricter. ``signoff sim --schematic`` records the schematic figures.
+     - The core layout, once it lands.

@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry names what failed in simulation, why, and what was changed. All runs are schematic runs with the
+kit's models.
+
+## Comparator
+
+**The SR latch held one state at +-1 mV.** The NAND latch was driven straight from the StrongARM outputs. A
+NAND input's capacitance depends on the state that the latch holds, so the two output nodes were loaded
+unequally and each decision was pulled towards the previous bit by more than 1 mV. A
+sky130_fd_sc_hd__buf_1 now sits on each output ahead of the latch, so both loads are equal at every decision.
+
+## Clock generator
+
+**S and SB were not complementary for up to 1.1 ns at ss_cold.** Two XOR gates made S and SB from the
+retimed phase and its complement, and their edges were 270 ps apart. When the bit changes, the phase edge
+arrives before the decision and makes a glitch, which appeared on only one output. One XOR now feeds S
+through two inverters and SB through one, so a glitch appears on both.
+
+**The strobe delay followed the transistors, not the cosine lag.** A chain of 18 delay cells gave D of 7.0 ns
+at tt, +37% at ss_cold and -17% at ff_hot, while the lag follows the filter's RC, which moves by +41% and
+-31% on its own corners. At slow transistors with low passives the strobe would leave the plateau centre by
+several nanoseconds, and the chain was also most of the transistors of the whole modulator, which made the
+long runs slow. D is now a half-size replica of the cosine filter, in the same res_high_po and MIM, driven by
+the inverted clock and sliced by an inverter.
+
+## Cosine reference
+
+**The output stage's quiescent current ran from 0.9 uA to 180 uA over the corners.** The first output stage
+was an inverter with tied gates. It was replaced by a pull-up mirror whose current is set by a replica of the
+pull-down.
+
+**The first buffer had 40 degrees of phase margin and a 2.1 ns plateau half-width.** Its PMOS input pair could
+not conduct with its gate below ground, a Miller capacitor limited the slew to 0.11 V/ns, and the drive
+node's jumps kicked the output by 60 to 90 mV. A folded-cascode summing stage, compensation onto the NMOS
+fold node and a clamp on the drive node replaced it.
+
+**The high plateau sagged 0.53% at its centre.** Compensation capacitors on both fold nodes let the PMOS
+fold node drift through the plateau. Only the NMOS-side capacitor is kept.
+
+**Gate-to-drain voltage of the NMOS input pair exceeded 1.8 V.** With the drains near VDD and the gate
+0.35 V below ground, the pair was overstressed. Cascodes now hold the drains down.
+
+**The amplitude fell to 0.63 V at 1.71 V, and the half-width to 3.6 ns at the slow, hot, high-RC crossing.**
+The coupling divider lost too much of the swing, and a lower bias resistor loaded the filter's last stage.
+The coupling capacitor now works against parasitics only, the bias resistor is 700 kohm, and the filter
+resistors were scaled by 0.82.
+
+**The loop gain at ff_hot fell to 38 dB.** The drive clamp's gate sat on a bias that let it leak below
+threshold. It now sits on the NMOS cascode bias.
+
+**Rising and falling lags differed by 2.2 ns with inv_8 filter drivers.** Stronger drivers (inv_16) and a
+stronger pull-up bring the difference to about 1 ns.
