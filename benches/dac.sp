@@ -3,7 +3,7 @@ macsig CBSS DAC charge, + - - + bit pattern
 .include benches/ports.inc
 
 .param strobe_guess = 7n
-.param cycles = 64
+.param cycles = 40
 
 * Supply and reference values for the measurements
 Vdd vdd 0 {vdd}
@@ -16,8 +16,8 @@ Rinn inp_source inn 100
 Vtest test 0 0
 
 * Bit pattern + - - + at the comparator, changing half a clock after each strobe
-Vbit_p bit_p_source 0 pulse(0.88 0.92 {ts/4 + strobe_guess - ts/2 + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
-Vbit_n bit_n_source 0 pulse(0.92 0.88 {ts/4 + strobe_guess - ts/2 + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
+Vbit_p bit_p_source 0 pulse(0.88 0.92 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
+Vbit_n bit_n_source 0 pulse(0.92 0.88 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
 Rbit_p bit_p_source bit_p 5k
 Rbit_n bit_n_source bit_n 5k
 
@@ -33,8 +33,10 @@ xint2 vdd 0 y1p y1n vcm ib2 vr vrb s sb y2p y2n int2
 Cy2p y2p 0 20f
 Cy2n y2n 0 20f
 
-* Set start: first integrator at its common mode
+* Set start: first integrator at its common mode, cosine filters at their mean
 .ic v(y1p)=0.9 v(y1n)=0.9
+.ic v(xcosine.filt_a1)={vdd/2} v(xcosine.filt_a2)={vdd/2} v(xcosine.filt_a3)={vdd/2}
+.ic v(xcosine.filt_b1)={vdd/2} v(xcosine.filt_b2)={vdd/2} v(xcosine.filt_b3)={vdd/2}
 
 .tran 0.125n {cycles*ts} 0 1n
 
@@ -52,15 +54,15 @@ let vref_wave = v(vref_nominal)
 linearize y1 vr_level steer strobe_wave supply vref_wave
 
 * Strobe delay after the clock falling edge
-meas tran vdd_end find supply at=1.9u
+meas tran vdd_end find supply at=1.2u
 let strobe_level = vdd_end/2
 meas tran strobe_last when strobe_wave=$&strobe_level rise=last
 let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
 print strobe_delay
 
-* Sample the integrator and VR on each strobe of the last 32 clocks
+* Sample the integrator and VR on each strobe of the last 16 clocks
 meas tran vref_value find vref_wave at=1u
-let first = 32
+let first = 24
 let index = 0
 let rising_plus = 0
 let rising_minus = 0
@@ -70,20 +72,20 @@ let counted = 0
 let opening_sample = floor((0.75*31.25e-9 + strobe_delay + first*31.25e-9)/0.125e-9)
 let starting_level = y1[opening_sample]
 print starting_level
-while index < 28
+while index < 12
   let moment = 0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9
   let here = floor(moment/0.125e-9)
   let next = floor((moment + 31.25e-9)/0.125e-9)
   let step = y1[next] - y1[here]
   let pattern = (first + index) - 4*floor((first + index)/4)
   if vr_level[here] < vref_value/2
-    if pattern = 0 | pattern = 3
+    if pattern = 2 | pattern = 3
       let rising_plus = rising_plus + step
     else
       let rising_minus = rising_minus + step
     end
   else
-    if pattern = 0 | pattern = 3
+    if pattern = 2 | pattern = 3
       let falling_plus = falling_plus + step
     else
       let falling_minus = falling_minus + step
@@ -91,16 +93,21 @@ while index < 28
   end
   let index = index + 1
 end
-let charge_rising = abs(rising_plus - rising_minus)/2/7
-let charge_falling = abs(falling_plus - falling_minus)/2/7
+let charge_rising = abs(rising_plus - rising_minus)/2/3
+let charge_falling = abs(falling_plus - falling_minus)/2/3
 print charge_rising charge_falling
+let plus_step = (rising_plus + falling_plus)/6
+let minus_step = (rising_minus + falling_minus)/6
+print plus_step minus_step
 
 * Steering edge against the plateau, over the strobes where S moves
+* The steering kicks VR by a few millivolts for about 2.5 ns, so the plateau is
+* searched outward from 3 ns either side of the edge.
 let steer_level = vdd_end/2
 let after_start_ns = 1e3
 let before_end_ns = 1e3
 let index = 0
-while index < 28
+while index < 12
   let here = floor((0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9)/0.125e-9)
   let level = vr_level[here]
   let edge = here - 16
@@ -113,11 +120,11 @@ while index < 28
     let edge = edge + 1
   end
   if found > 0
-    let opening = here
+    let opening = found - 24
     while abs(vr_level[opening] - level) < 0.0025*vref_value & opening > here - 160
       let opening = opening - 1
     end
-    let closing = here
+    let closing = found + 24
     while abs(vr_level[closing] - level) < 0.0025*vref_value & closing < here + 160
       let closing = closing + 1
     end

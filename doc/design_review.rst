@@ -88,3 +88,47 @@ part that is not built yet stands in ``signoff/pending`` until it lands.
      - Minor
      - Kept, because it is stricter. ``signoff sim --schematic`` records the schematic figures.
      - The core layout, once it lands.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found three more cases. They were checked against the
+circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Steering is bit XOR phase, so an array moves between the virtual grounds only when a bit repeats.
+       Each move carries C_dac times OTA1's offset, so a 2.4 mV offset injects a charge whose rate follows
+       the repeat rate of the bitstream, which rises with the signal's magnitude. The second harmonic is
+       about 0.24 mV peak, worth about 2 dB of SNDR, and the + - - + pattern of ``dac`` cancels it.
+     - Serious
+     - Open. Shorting the two arrays' top plates on every plateau would make the charge the same on every
+       clock. It needs a third gate per array and a short pulse from the clock generator, which is a
+       change of the plan that gets its own review.
+     - Listed in ``signoff/pending``. The model must carry the repeat-dependent charge at three-sigma
+       offset when it lands.
+   * - S2
+     - The BS register clocked on CLK rising sampled the SR latch while it could still change, at ss_cold
+       with 55% duty, so BS and the DAC could disagree.
+     - Serious
+     - The SR latch is captured on the strobe's falling edge and the capture is registered into BS on the
+       next CLK rising edge.
+     - The clock generator's development bench at 45, 50 and 55% duty at each corner, recorded in the
+       datasheet.
+   * - S3
+     - The strobe delay was a chain of standard cells, which follows the transistors, while the cosine lag
+       follows the passives. At slow transistors with low passives the steering would move several
+       nanoseconds off the plateau centre.
+     - Serious
+     - The strobe delay is a half-size replica of the cosine filter, in the same res_high_po and MIM, sliced
+       at VDD/2, so it follows the lag across the passive corners.
+     - ``dac`` prints where the steering edge falls on the plateau at every corner. The strobe against the
+       plateau centre at both passive crossings is recorded in the datasheet.
