@@ -15,9 +15,11 @@ all: modulator
 modulator:
 	signoff sim signoff/macsig.toml modulator --corner tt
 
-# Run sign-off whole on every configuration, then list what is open
+# Test the project's own measurements, run sign-off whole on every configuration, then list what is open
 check:
-	@status=0; for config in $(RUNS); do \
+	@status=0; \
+	echo "== tests"; /usr/bin/python3 -m pytest -v tests || status=1; \
+	for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \

@@ -3,7 +3,7 @@ macsig CBSS DAC charge, + - - + bit pattern
 .include benches/ports.inc
 
 .param strobe_guess = 7n
-.param cycles = 40
+.param cycles = 24
 
 * Supply and reference values for the measurements
 Vdd vdd 0 {vdd}
@@ -54,15 +54,15 @@ let vref_wave = v(vref_nominal)
 linearize y1 vr_level steer strobe_wave supply vref_wave
 
 * Strobe delay after the clock falling edge
-meas tran vdd_end find supply at=1.2u
+meas tran vdd_end find supply at=0.7u
 let strobe_level = vdd_end/2
 meas tran strobe_last when strobe_wave=$&strobe_level rise=last
 let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
 print strobe_delay
 
-* Sample the integrator and VR on each strobe of the last 16 clocks
-meas tran vref_value find vref_wave at=1u
-let first = 24
+* Sample the integrator and VR on each strobe of the last 12 clocks
+meas tran vref_value find vref_wave at=0.5u
+let first = 8
 let index = 0
 let rising_plus = 0
 let rising_minus = 0

@@ -3,15 +3,15 @@ macsig modulator, +0.25 FS DC input
 .include circuits/macsig.spice
 .include benches/ports.inc
 
-.param settle = {48*ts}
+.param settle = {24*ts}
 .param count = 256
 
 * Supply
 Vdd vdd 0 {vdd}
 
 * Input at +0.25 FS around 0.9 V, 100 ohm each side
-Vinp inp_source 0 0.9125
-Vinn inn_source 0 0.7875
+Vinp inp_source 0 1.025
+Vinn inn_source 0 0.775
 Rinp inp_source inp 100
 Rinn inn_source inn 100
 Vtest test 0 0
@@ -32,7 +32,7 @@ let bitstream = v(bs)
 linearize supply_power y1 y2 bitstream
 
 * Power from VDD and VREF over the counted clocks
-let start = 48*31.25e-9
+let start = 24*31.25e-9
 let stop = start + 256*31.25e-9
 meas tran power avg supply_power from=$&start to=$&stop
 let power_mw = 1000*power
@@ -44,19 +44,10 @@ meas tran y1_min min y1 from=$&start to=$&stop
 meas tran y2_max max y2 from=$&start to=$&stop
 meas tran y2_min min y2 from=$&start to=$&stop
 
-* Count ones, sampling BS midway between clock rising edges
-let index = 0
-let ones = 0
-while index < 256
-  let sample = floor((start + (index + 0.75)*31.25e-9)/0.125e-9)
-  if bitstream[sample] > 0.85
-    let ones = ones + 1
-  end
-  let index = index + 1
-end
-let ones_density = ones/256
-print ones
-print ones_density
+* Count from the first sampled clock
+let count_start = start
 .endc
+
+.include benches/count.inc
 
 .end

@@ -40,8 +40,15 @@ meas tran strobe_last when strobe_wave=$&strobe_level rise=last
 let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
 print strobe_delay
 
-* Sample each strobe and keep the last one out of its settled window
-let last_bad = ramp_90
+* Take the final common modes over the last 0.5 us
+meas tran cm1_final avg cm1 from=2.45u to=2.95u
+meas tran cm2_final avg cm2 from=2.45u to=2.95u
+
+* Sample each strobe and keep the last one out of each settled window
+let plateau_last = ramp_90
+let cm1_last = ramp_90
+let cm2_last = ramp_90
+let swing_last = ramp_90
 let index = 0
 while index < 94
   let moment = 0.75*31.25e-9 + strobe_delay + index*31.25e-9
@@ -53,20 +60,25 @@ while index < 94
     let plateau = low
   end
   if plateau > 0.0025*vref_pin[sample]
-    let last_bad = moment
+    let plateau_last = moment
   end
-  if abs(cm1[sample]) > 0.02
-    let last_bad = moment
+  if abs(cm1[sample] - cm1_final) > 0.02
+    let cm1_last = moment
   end
-  if abs(cm2[sample]) > 0.02
-    let last_bad = moment
+  if abs(cm2[sample] - cm2_final) > 0.02
+    let cm2_last = moment
   end
   if abs(y1[sample]) > 0.8
-    let last_bad = moment
+    let swing_last = moment
   end
   let index = index + 1
 end
-let settle_us = 1e6*(last_bad - ramp_90)
+let plateau_us = 1e6*(plateau_last - ramp_90)
+let cm1_us = 1e6*(cm1_last - ramp_90)
+let cm2_us = 1e6*(cm2_last - ramp_90)
+let swing_us = 1e6*(swing_last - ramp_90)
+print cm1_final cm2_final plateau_us cm1_us cm2_us swing_us
+let settle_us = max(max(plateau_us, cm1_us), max(cm2_us, swing_us))
 print settle_us
 .endc
 

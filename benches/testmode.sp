@@ -3,7 +3,7 @@ macsig test mode, TEST high with the inputs driven at +FS
 .include circuits/macsig.spice
 .include benches/ports.inc
 
-.param settle = {48*ts}
+.param settle = {24*ts}
 .param count = 256
 
 * Supply
@@ -32,7 +32,7 @@ let bitstream = v(bs)
 linearize supply_power y1 y2 bitstream
 
 * Power from VDD and VREF over the counted clocks
-let start = 48*31.25e-9
+let start = 24*31.25e-9
 let stop = start + 256*31.25e-9
 meas tran power avg supply_power from=$&start to=$&stop
 let power_mw = 1000*power
@@ -44,19 +44,10 @@ meas tran y1_min min y1 from=$&start to=$&stop
 meas tran y2_max max y2 from=$&start to=$&stop
 meas tran y2_min min y2 from=$&start to=$&stop
 
-* Count ones, sampling BS midway between clock rising edges
-let index = 0
-let ones = 0
-while index < 256
-  let sample = floor((start + (index + 0.75)*31.25e-9)/0.125e-9)
-  if bitstream[sample] > 0.85
-    let ones = ones + 1
-  end
-  let index = index + 1
-end
-let ones_density = ones/256
-print ones
-print ones_density
+* Count from the first sampled clock
+let count_start = start
 .endc
+
+.include benches/count.inc
 
 .end

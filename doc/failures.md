@@ -51,3 +51,40 @@ threshold. It now sits on the NMOS cascode bias.
 
 **Rising and falling lags differed by 2.2 ns with inv_8 filter drivers.** Stronger drivers (inv_16) and a
 stronger pull-up bring the difference to about 1 ns.
+
+## Integrators
+
+**The output common mode stuck at 0.37 V with the CMFB saturated.** The kit's models are binned by finger
+width, so mirrors between devices of different finger widths were 10 to 16% off, and channel-length
+modulation between the diode references and the outputs added to that. Every mirrored device is now built
+from fingers of its reference's width, and the top-source and sink references are cascoded.
+
+**The CMFB pair ran in triode at ss_cold, 89 mV low.** The regular-VT PMOS threshold is about 1.1 V at
+-40 C. A wider CMFB diode and top devices bring the error to -19 mV.
+
+**The CMFB phase margin fell to 52 degrees at ff_hot after OTA1's current was doubled.** The CMFB share was
+cut from 2 to 1 with the fixed top device raised to 14 fingers.
+
+**Longer cascodes dropped the gain to 48 dB.** The top sources went into triode. The PMOS cascode length
+went from 0.35 to 0.7 um with its bias diode resized, and the sinks and tops run at lower overdrive. The
+gain is now 60.4 to 61.4 dB.
+
+**The tester mux was 0.97% of R_in and the DAC gate time constant 0.77 ns at ss_cold.** Body effect at the
+0.9 V virtual ground raised the gates' resistance. The mux gates are now 60 um and the DAC gates 16 um (8 um
+in DAC2).
+
+**The DAC step was 4.8% short with the first OTA1.** Its gain under the R_2 load was only about 67. OTA1's
+current was doubled and its input pair widened, and R_2 was doubled with C_int2 and C_dac2 halved, which
+keeps the second integrator's coefficients and halves OTA1's load.
+
+## Simulation
+
+**The comparator resolved the wrong way in the whole modulator at ngspice's default tolerance.** With
+reltol 1e-3 and a 1 ns step limit, the StrongARM latch regenerated inside one time step and the solver
+settled it into either state, so about half the decisions on a 40 mV input were wrong. Alone, or with only
+the clock generator, the same comparator decided correctly. Every configuration now runs with reltol 1e-4,
+at which no decision was wrong. A 20 ps step limit also cured it, at four times the CPU time.
+
+**The first DAC bench changed the comparator input at the strobe.** The bit pattern's edges were half a
+clock early and coincided with the strobes, so the decisions were random. The edges now come half a clock
+after each strobe.
