@@ -6,7 +6,7 @@ let index = 0
 let ones = 0
 let samples = 0
 let samples = length(bitstream)
-let clocks = 256
+let clocks = count_clocks
 let last_sample = floor((count_start + (clocks - 0.25)*31.25e-9)/0.125e-9)
 if last_sample >= samples
   echo "error: the bitstream is missing or ends before the last counted clock"

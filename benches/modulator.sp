@@ -44,8 +44,9 @@ meas tran y1_min min y1 from=$&start to=$&stop
 meas tran y2_max max y2 from=$&start to=$&stop
 meas tran y2_min min y2 from=$&start to=$&stop
 
-* Count from the first sampled clock
+* Count 256 clocks from the first sampled clock
 let count_start = start
+let count_clocks = 256
 .endc
 
 .include benches/count.inc

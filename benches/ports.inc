@@ -1,6 +1,7 @@
 * Bench sources at the macsig ports
 
 .param ts = 31.25n
+.param duty = 0.5
 
 * Reference and bias current
 Vref vref_source 0 {vref}
@@ -10,7 +11,7 @@ Rbias vdd ibias 10Meg
 Cbias vdd ibias 1p
 
 * Clock, 0 to vdd with 100 ps edges, through 50 ohm into the pad's 100 fF
-Vclk clk_source 0 pulse(0 {vdd} {ts/4} 100p 100p {ts/2-100p} {ts})
+Vclk clk_source 0 pulse(0 {vdd} {ts/4} 100p 100p {duty*ts-100p} {ts})
 Rclk clk_source clk 50
 Cclk clk 0 100f
 

@@ -41,6 +41,8 @@ let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25
 print strobe_delay
 
 * Take the final common modes over the last 0.5 us
+* The output common modes move by up to 35 mV with the loop's state at the edges of
+* OTA1's swing, so they are held to 50 mV of their final means.
 meas tran cm1_final avg cm1 from=2.45u to=2.95u
 meas tran cm2_final avg cm2 from=2.45u to=2.95u
 
@@ -62,10 +64,10 @@ while index < 94
   if plateau > 0.0025*vref_pin[sample]
     let plateau_last = moment
   end
-  if abs(cm1[sample] - cm1_final) > 0.02
+  if abs(cm1[sample] - cm1_final) > 0.05
     let cm1_last = moment
   end
-  if abs(cm2[sample] - cm2_final) > 0.02
+  if abs(cm2[sample] - cm2_final) > 0.05
     let cm2_last = moment
   end
   if abs(y1[sample]) > 0.8

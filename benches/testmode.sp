@@ -4,7 +4,7 @@ macsig test mode, TEST high with the inputs driven at +FS
 .include benches/ports.inc
 
 .param settle = {24*ts}
-.param count = 256
+.param count = 128
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -21,31 +21,28 @@ xdut vdd 0 vref ibias clk inp inn test bs macsig
 .tran 0.125n {settle + (count + 1)*ts} 0 1n
 
 .control
-save v(bs) v(vdd) v(vref) i(vdd) i(vref) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+save v(bs) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 run
 
 * Resample on the 0.125 ns grid for indexing
-let supply_power = -v(vdd)*i(vdd) - v(vref)*i(vref)
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
 let bitstream = v(bs)
-linearize supply_power y1 y2 bitstream
+linearize y1 y2 bitstream
 
-* Power from VDD and VREF over the counted clocks
+* Integrator swings over the counted clocks, differential
 let start = 24*31.25e-9
-let stop = start + 256*31.25e-9
-meas tran power avg supply_power from=$&start to=$&stop
-let power_mw = 1000*power
-print power_mw
-
-* Integrator swings, differential
+let stop = start + 128*31.25e-9
 meas tran y1_max max y1 from=$&start to=$&stop
 meas tran y1_min min y1 from=$&start to=$&stop
 meas tran y2_max max y2 from=$&start to=$&stop
 meas tran y2_min min y2 from=$&start to=$&stop
 
-* Count from the first sampled clock
+* Count 128 clocks from the first sampled clock
+* The mux either shorts the input or leaves 1.0 V on it, which would move the count
+* by about 64, so 128 clocks resolve it.
 let count_start = start
+let count_clocks = 128
 .endc
 
 .include benches/count.inc

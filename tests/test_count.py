@@ -34,6 +34,7 @@ run
 let bitstream = v(bs)
 linearize bitstream
 let count_start = 0
+let count_clocks = 256
 .endc
 .include {ROOT / 'benches' / 'count.inc'}
 .end
