@@ -3,7 +3,7 @@ macsig CBSS DAC charge, + - - + bit pattern
 .include benches/ports.inc
 
 .param strobe_guess = 7n
-.param cycles = 24
+.param cycles = 28
 
 * Supply and reference values for the measurements
 Vdd vdd 0 {vdd}
@@ -15,9 +15,15 @@ Rinp inp_source inp 100
 Rinn inp_source inn 100
 Vtest test 0 0
 
-* Bit pattern + - - + at the comparator, changing half a clock after each strobe
-Vbit_p bit_p_source 0 pulse(0.88 0.92 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
-Vbit_n bit_n_source 0 pulse(0.92 0.88 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
+* Comparator input standing in for int2
+* The + - - + pattern drives the bit with 0.1 V against the comparator's offset. A
+* share of the first integrator's output is added, which overrides the pattern only
+* beyond 0.77 V, so the pattern settles into the phase that keeps OTA1 centred
+* whatever state the divider and the offset leave. The pattern changes half a clock
+* after each strobe.
+Vpattern pattern 0 pulse(-1 1 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
+Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(pattern) + 0.065*(v(y1p) - v(y1n))
+Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(pattern) - 0.065*(v(y1p) - v(y1n))
 Rbit_p bit_p_source bit_p 5k
 Rbit_n bit_n_source bit_n 5k
 
@@ -54,7 +60,7 @@ let vref_wave = v(vref_nominal)
 linearize y1 vr_level steer strobe_wave supply vref_wave
 
 * Strobe delay after the clock falling edge
-meas tran vdd_end find supply at=0.7u
+meas tran vdd_end find supply at=0.8u
 let strobe_level = vdd_end/2
 meas tran strobe_last when strobe_wave=$&strobe_level rise=last
 let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
@@ -62,43 +68,51 @@ print strobe_delay
 
 * Sample the integrator and VR on each strobe of the last 12 clocks
 meas tran vref_value find vref_wave at=0.5u
-let first = 8
+let first = 12
 let index = 0
 let rising_plus = 0
+let rising_plus_count = 0
 let rising_minus = 0
+let rising_minus_count = 0
 let falling_plus = 0
+let falling_plus_count = 0
 let falling_minus = 0
-let counted = 0
+let falling_minus_count = 0
 let opening_sample = floor((0.75*31.25e-9 + strobe_delay + first*31.25e-9)/0.125e-9)
 let starting_level = y1[opening_sample]
 print starting_level
+
+* Sort the steps by the direction of VR and by the bit, which a step's sign gives
 while index < 12
   let moment = 0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9
   let here = floor(moment/0.125e-9)
   let next = floor((moment + 31.25e-9)/0.125e-9)
   let step = y1[next] - y1[here]
-  let pattern = (first + index) - 4*floor((first + index)/4)
   if vr_level[here] < vref_value/2
-    if pattern = 2 | pattern = 3
+    if step < 0
       let rising_plus = rising_plus + step
+      let rising_plus_count = rising_plus_count + 1
     else
       let rising_minus = rising_minus + step
+      let rising_minus_count = rising_minus_count + 1
     end
   else
-    if pattern = 2 | pattern = 3
+    if step < 0
       let falling_plus = falling_plus + step
+      let falling_plus_count = falling_plus_count + 1
     else
       let falling_minus = falling_minus + step
+      let falling_minus_count = falling_minus_count + 1
     end
   end
   let index = index + 1
 end
-let charge_rising = abs(rising_plus - rising_minus)/2/3
-let charge_falling = abs(falling_plus - falling_minus)/2/3
+print rising_plus_count rising_minus_count falling_plus_count falling_minus_count
+
+* Halve the difference of the two bits in each direction, which cancels offset charge
+let charge_rising = (rising_minus/rising_minus_count - rising_plus/rising_plus_count)/2
+let charge_falling = (falling_minus/falling_minus_count - falling_plus/falling_plus_count)/2
 print charge_rising charge_falling
-let plus_step = (rising_plus + falling_plus)/6
-let minus_step = (rising_minus + falling_minus)/6
-print plus_step minus_step
 
 * Steering edge against the plateau, over the strobes where S moves
 * The steering kicks VR by a few millivolts for about 2.5 ns, so the plateau is
