@@ -16,14 +16,15 @@ Rinn inp_source inn 100
 Vtest test 0 0
 
 * Comparator input standing in for int2
-* The + - - + pattern drives the bit with 0.1 V against the comparator's offset. A
-* share of the first integrator's output is added, which overrides the pattern only
-* beyond 0.77 V, so the pattern settles into the phase that keeps OTA1 centred
-* whatever state the divider and the offset leave. The pattern changes half a clock
-* after each strobe.
+* The + - - + pattern drives the bit with 0.1 V against the comparator's offset.
+* 0.28 of the first integrator's output is added. In the phase of the pattern that
+* keeps OTA1 within 1.5 steps of zero it disagrees with the pattern only half a step
+* from zero, where it is too weak to override it. In the other phase it overrides the
+* pattern 1.5 steps out, which moves the pattern into the centred phase whatever state
+* the divider and the offset leave. The pattern changes half a clock after each strobe.
 Vpattern pattern 0 pulse(-1 1 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
-Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(pattern) + 0.065*(v(y1p) - v(y1n))
-Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(pattern) - 0.065*(v(y1p) - v(y1n))
+Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(pattern) + 0.14*(v(y1p) - v(y1n))
+Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(pattern) - 0.14*(v(y1p) - v(y1n))
 Rbit_p bit_p_source bit_p 5k
 Rbit_n bit_n_source bit_n 5k
 

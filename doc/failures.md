@@ -88,3 +88,10 @@ at which no decision was wrong. A 20 ps step limit also cured it, at four times 
 **The first DAC bench changed the comparator input at the strobe.** The bit pattern's edges were half a
 clock early and coincided with the strobes, so the decisions were random. The edges now come half a clock
 after each strobe.
+
+**The DAC bench's seeded runs missed the half-period row at -0.98% and +0.88%.** In two of 30 seeds the
+comparator's offset exceeded the 20 mV bench input, and in others the divider's power-up state made the first
+bits push OTA1 out to 0.57 V before the pattern began, so the steps that followed were compressed at the
+edge of OTA1's swing. The pattern now drives the comparator with 0.1 V, and 0.28 of OTA1's output is added,
+which overrides the pattern only in the phase that leaves OTA1 off centre. Each step is sorted by the bit that
+its sign gives instead of by its place in the pattern. The same 30 seeds then gave -0.20% to +0.35%.
