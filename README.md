@@ -42,40 +42,57 @@ The top level, circuits/macsig.spice, wires the cells together with estimated wi
 ## Results
 
 Every figure below comes from a schematic simulation with the kit's models, estimated wire loads and
-junction areas; no block is drawn yet and no model exists yet. Each names the command that made it, run from
-the project's root at commit "COMMIT". `signoff run signoff/macsig.toml` repeats all of them in CI.
+junction areas. No block is drawn yet and the real-number model does not exist yet. The rows are the figures of
+`signoff run signoff/macsig.toml` on a clean clone of commit e579ab9 (verdict SIGNOFF OPEN, every failure on the
+pending list), and each bench can be repeated alone with `signoff sim signoff/macsig.toml BENCH --corner C`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| density_typ, ones density at +0.25 FS, 256 clocks | 0.610 to 0.640 | 0.625 (160) | | | `signoff sim signoff/macsig.toml modulator --corner tt` | schematic |
-| density, the same at every corner | 0.585 to 0.665 | 0.625 | 0.598 (153) | 0.660 (169) | `... modulator --corner C` | schematic |
-| power, VDD and VREF | 7.5 mW at most | 3.02 mW | 2.82 mW | 3.15 mW | `... modulator --corner C` | schematic |
-| startup, 90% VDD to settled | 2.0 us at most | STARTUP_TT | STARTUP_SS | STARTUP_FF | `... startup --corner C` | schematic |
-| dac_coefficient, error from nominal | -3 to +3% | -1.67% | -1.34% | -2.34% | `... dac --corner C` | schematic |
-| dac_half_period_mismatch, 3 sigma about the mean, 30 seeds | -0.5 to +0.5% | MISMATCH | | | `... dac --corner tt` | schematic |
-| int1_offset_sigma, 30 seeds | 2 mV at most | 0.86 mV | | | `... int1_offset --corner tt` | schematic |
-| int1_dm_pm | 50 deg at least | 68.6 | 73.1 | 66.2 | `... int1_loop --corner C` | schematic |
-| int1_cm_pm | 50 deg at least | 67.1 | 74.7 | 64.7 | `... int1_loop --corner C` | schematic |
-| int2_dm_pm | 50 deg at least | 66.1 | 69.0 | 63.3 | `... int2_loop --corner C` | schematic |
-| int2_cm_pm | 50 deg at least | 66.2 | 75.8 | 62.3 | `... int2_loop --corner C` | schematic |
-| buffer_pm, each buffer | 50 deg at least | 66.3 | 76.7 | 54.5 | `... cosine_loop --corner C` | schematic |
-| testmode_density (the project's own), TEST high, +FS input, 128 clocks | 0.48 to 0.52 | TESTMODE | | | `... testmode --corner tt` | schematic |
+| density_typ, ones density at +0.25 FS, 256 clocks | 0.610 to 0.640 | 0.625 (160 ones) | | | modulator | schematic |
+| density, the same at every corner | 0.585 to 0.665 | 0.625 | 0.598 (153) | 0.660 (169) | modulator | schematic |
+| power, VDD and VREF | 7.5 mW at most | 3.02 mW | | | modulator | schematic |
+| startup, 90% of VDD to settled | 2.0 us at most | 0.44 us | 0.91 us | 0.19 us | startup | schematic |
+| dac_coefficient, error from nominal | -3 to +3% | -1.65% | -1.33% | -2.31% | dac | schematic |
+| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.20 to +0.35% | | | dac | schematic |
+| int1_offset_sigma, 30 seeds | 2 mV at most | 0.86 mV | | | int1_offset | schematic |
+| int1_dm_pm | 50 deg at least | 68.6 | 73.1 | 66.2 | int1_loop | schematic |
+| int1_cm_pm | 50 deg at least | 67.1 | 74.7 | 64.7 | int1_loop | schematic |
+| int2_dm_pm | 50 deg at least | 66.1 | 69.0 | 63.3 | int2_loop | schematic |
+| int2_cm_pm | 50 deg at least | 66.2 | 75.8 | 62.3 | int2_loop | schematic |
+| buffer_pm, each buffer | 50 deg at least | 66.3 | 76.7 | 54.5 | cosine_loop | schematic |
+| testmode_density (the project's own), TEST high, +FS input, 128 clocks | 0.48 to 0.52 | 0.508 | | | testmode | schematic |
 | model_sndr, model_agreement, the logic and flow rows | | not built | | | | model, logic |
 
 The density at ss_cold and ff_hot follows the product of R_in and C_dac1, which moves by +24% and -21% over
-the locked corners, so the full scale is 1.24 V and 0.79 V there. The figures that the design review asked
-for come from the same runs:
+the locked corners, so the full scale is about 1.24 V and 0.79 V there and the usable input range is +-0.65 V.
+The same run printed these figures, which the design review asked for:
 
-| Figure | tt | ss_cold | ff_hot | Run |
+| Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Cosine amplitude at the buffer input | 0.80 V | 0.76 V | 0.84 V | `... cosine_loop --corner C` |
-| Plateau half-width, smaller side | 9.2 ns | 7.7 ns | 9.7 ns | `... cosine_loop --corner C` |
-| Plateau levels, high and low | 0.99936 V, 0.16 mV | 0.99946 V, 0.08 mV | 0.99928 V, 0.88 mV | `... cosine_loop --corner C` |
-| Lag, CK rising to the VR mid-crossing | 7.5 ns | 8.4 ns | 6.8 ns | `... cosine_loop --corner C` |
-| Steering edge after the plateau's start and before its end | 8.8 ns, 11.8 ns | 9.3 ns, 9.0 ns | 7.5 ns, 13.1 ns | `... dac --corner C` |
-| Half-period charge mismatch without mismatch draws | 0.014% | -0.082% | 0.140% | `... dac --corner C` |
-| Integrator swing at +0.25 FS, y1 differential | -0.52 to 0.82 V | -0.43 to 0.79 V | -0.68 to 1.04 V | `... modulator --corner C` |
+| Cosine amplitude at the buffer input | 0.80 V | 0.76 V | 0.84 V | cosine_loop |
+| Plateau half-width, smaller side | 9.2 ns | 7.7 ns | 9.7 ns | cosine_loop |
+| Plateau levels, high and low | 0.99936 V, 0.16 mV | 0.99946 V, 0.08 mV | 0.99928 V, 0.88 mV | cosine_loop |
+| Lag, CK rising to the VR mid-crossing | 7.5 ns | 8.4 ns | 6.8 ns | cosine_loop |
+| Steering edge after the plateau's start, and before its end | 10.4, 13.5 ns | 12.3, 11.1 ns | 9.4, 14.5 ns | dac |
+| Half-period charge mismatch without mismatch draws | 0.04% | -0.07% | 0.14% | dac |
+| First integrator output, differential, at +0.25 FS | -0.52 to 0.82 V | -0.43 to 0.79 V | -0.68 to 1.04 V | modulator |
 
+The block benches also ran at four crossings of the specification's ranges, outside CI, with `make blocks`
+(schematic):
+
+| Corner | Strobe from plateau centre | Plateau half-width | Buffer PM | Clock generator at 45, 50, 55% duty |
+|---|---|---|---|---|
+| tt | -0.8 ns | 9.2 ns | 66.3 deg | no steering or BS error, D 7.2 ns |
+| ss_cold | +1.1 ns | 7.7 ns | 76.7 deg | no error, D 10.1 to 10.3 ns |
+| ff_hot | -1.6 ns | 9.7 ns | 54.5 deg | no error, D 5.7 ns |
+| ss, 1.71 V, -40 C, low passives | -0.3 ns | 10.8 ns | 72.2 deg | no error, D 7.1 ns |
+| ss, 1.71 V, 105 C, high passives | -0.1 ns | 7.2 ns | 68.8 deg | no error, D 9.4 to 9.7 ns |
+| ff, 1.89 V, -40 C, low passives | -1.3 ns | 10.6 ns | 64.7 deg | no error, D 5.4 ns |
+| ff, 1.89 V, 105 C, high passives | -0.6 ns | 7.5 ns | 63.3 deg | no error, D 8.4 to 8.7 ns |
+
+Known weaknesses of this first cut: OTA1 keeps half its gain only within about +-0.21 V per side, and the first
+integrator reaches 1.04 V differential at ff_hot with a +0.25 FS input, so linearity at larger inputs is not
+shown yet. The whole-modulator density was not run at the crossings, where the plan expects 0.592 and 0.675.
 
 ## Using the checks
 
