@@ -97,13 +97,15 @@ shown yet. The whole-modulator density was not run at the crossings, where the p
 ## Using the checks
 
 You need `signoff`, the project's sign-off command, installed on the machine with ngspice 45 and the sky130A
-PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending, with its reason.
+PDK under $PDK_ROOT, and pytest for /usr/bin/python3. Only a last line of SIGNOFF PASS from `signoff run`
+means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its
+reason.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole modulator at the typical corner and prints its ones density |
-| `make check` | Runs `signoff run` on each configuration in signoff/ and prints signoff/pending (the CI test command) |
+| `make check` | Runs the tests of the project's own measurements (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending (the CI test command, about 40 minutes on 8 cores) |
+| `make blocks` | Runs the block benches of benches/blocks.toml at the corners and the crossings |
 | `signoff sim signoff/macsig.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
 The benches are plain ngspice decks in benches/. The locked limits are in signoff/macsig.limits.toml, and
