@@ -95,3 +95,10 @@ bits push OTA1 out to 0.57 V before the pattern began, so the steps that followe
 edge of OTA1's swing. The pattern now drives the comparator with 0.1 V, and 0.28 of OTA1's output is added,
 which overrides the pattern only in the phase that leaves OTA1 off centre. Each step is sorted by the bit that
 its sign gives instead of by its place in the pattern. The same 30 seeds then gave -0.20% to +0.35%.
+
+**The first start-up window read 1.82 us at tt from a signal-dependent common mode.** The start-up bench first
+held each OTA's output common mode to 20 mV of VCM. OTA1's common mode moves by up to 35 mV with the loop's
+state when its differential output nears the edge of its swing, so the last sample outside 20 mV came late in
+the run and said nothing about start-up. The bench now holds each common mode to 50 mV of its own mean over
+the last 0.5 us, keeps the 0.25% plateau and the 0.8 V swing windows, and prints each window's settling time
+apart. The same tt run then settled in 0.44 us, with the common mode of OTA2 the last to enter its window.
