@@ -101,4 +101,5 @@ held each OTA's output common mode to 20 mV of VCM. OTA1's common mode moves by 
 state when its differential output nears the edge of its swing, so the last sample outside 20 mV came late in
 the run and said nothing about start-up. The bench now holds each common mode to 50 mV of its own mean over
 the last 0.5 us, keeps the 0.25% plateau and the 0.8 V swing windows, and prints each window's settling time
-apart. The same tt run then settled in 0.44 us, with the common mode of OTA2 the last to enter its window.
+apart. In the CI run of the changed bench, tt settled in 0.44 us, with the common mode of OTA2 the last to
+enter its window.
