@@ -3,7 +3,10 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator check pending blocks clean
+.PHONY: all modulator check pending blocks layout clean
+
+LAYOUT_CELLS := int1_rin int1_ota int1_array
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 BLOCK_BENCHES := strobe comparator clockgen cosine_loop
 BLOCK_CORNERS := tt ss_cold ff_hot ss_cold_low_rc ss_hot_high_rc ff_cold_low_rc ff_hot_high_rc
@@ -25,6 +28,15 @@ check:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Draw the first integrator's leaves in Magic into build/layout
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "== magic $<"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -f $@ || { echo "no GDS written by $<"; tail -n 30 build/layout/$*.log; exit 1; }
 
 pending:
 	@echo "== signoff/pending"

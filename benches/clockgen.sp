@@ -14,7 +14,7 @@ vclock clocksource 0 pulse(0 {vdd} 2n 100p 100p {duty*period-100p} {period})
 rclock clocksource clkpin 50
 cpad clkpin 0 100f
 
-xdut vdd 0 clkpin ck ph strobe q s sb bs clockgen
+xdut vdd 0 clkpin ck ph strobe q p pb n nb equalise equaliseb bs clockgen
 
 * Cosine reference divider as the load on CK and the source of PH
 xdivider ck phnext 0 0 vlogic vlogic ph phnext sky130_fd_sc_hd__dfxbp_1
@@ -58,15 +58,19 @@ cinn inn 0 1p
 xcomparator vlogic 0 inp inn strobe q qb comparator
 cwirestrobe strobe 0 20f
 
-* Steering gates of two DAC arrays on each of S and SB
-cgates s 0 100f
-cgatesb sb 0 100f
+* Steering and equaliser gates of the two DACs
+cgatesp p 0 100f
+cgatespb pb 0 100f
+cgatesn n 0 100f
+cgatesnb nb 0 100f
+cgateseq equalise 0 20f
+cgateseqb equaliseb 0 20f
 
 * BS pad driver
 cwirebs bs 0 20f
 xbsload bs 0 0 vlogic vlogic bsout sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(clkpin) v(ck) v(ph) v(strobe) v(q) v(s) v(sb) v(bs) v(xdut.captured) i(vsupply)
+.save v(vdd) v(clkpin) v(ck) v(ph) v(strobe) v(q) v(p) v(n) v(equalise) v(xdut.steer) v(bs) v(xdut.captured) i(vsupply)
 .tran 20p {12*period+2n}
 
 .control
@@ -87,7 +91,7 @@ foreach dutycycle 0.45 0.5 0.55
   set power_text = "$&power"
 
   * Resample on a uniform grid for the window searches
-  linearize v(vdd) v(clkpin) v(ck) v(ph) v(strobe) v(q) v(s) v(sb) v(bs) v(xdut.captured)
+  linearize v(vdd) v(clkpin) v(ck) v(ph) v(strobe) v(q) v(p) v(n) v(equalise) v(xdut.steer) v(bs) v(xdut.captured)
   let step = time[1] - time[0]
   let window = floor(10e-9/step)
   let index = vector(window + 1)
@@ -117,21 +121,34 @@ foreach dutycycle 0.45 0.5 0.55
     let ph_setup_min = min(ph_setup_min, tstrobe - tphchange)
     let capture_setup_min = min(capture_setup_min, tclkrise + 31.25e-9 - tstrobefall)
 
-    * Find the last crossing of S and SB within 10 ns of the strobe
-    * and the time in which both sit on the same side of mid-supply
+    * Find when the arrays are let go and joined again, and the last steering move
+    * A move of the steering outside the window, or EQ with either array joined,
+    * counts as overlap.
     let first = floor(tstrobe/step)
     let last = first + window
-    let trace_s = v(s)[$&first,$&last]
-    let trace_sb = v(sb)[$&first,$&last]
+    let trace_s = v(p)[$&first,$&last]
+    let trace_n = v(n)[$&first,$&last]
+    let trace_eq = v(equalise)[$&first,$&last]
+    let trace_steer = v(xdut.steer)[$&first,$&last]
     let final_s = trace_s[$&window]
-    let final_sb = trace_sb[$&window]
-    let wrong_s = (abs(trace_s - final_s) gt vh)*index
-    let wrong_sb = (abs(trace_sb - final_sb) gt vh)*index
-    let settle_s = (maximum(wrong_s) + 1)*step
-    let settle_sb = (maximum(wrong_sb) + 1)*step
-    let settle_max = max(settle_max, max(settle_s, settle_sb))
-    let same = (trace_s gt vh) eq (trace_sb gt vh)
-    let overlap_max = max(overlap_max, mean(same)*(window + 1)*step)
+    let final_sb = trace_n[$&window]
+    let joined = (trace_s gt vh) + (trace_n gt vh)
+    let release = 0
+    while joined[release] gt 0 & release < window
+      let release = release + 1
+    end
+    let open_index = (joined eq 0)*index
+    let rejoin = maximum(open_index) + 1
+    let final_steer = trace_steer[$&window]
+    let moved = (abs(trace_steer - final_steer) gt vh)*index
+    let steer_last = maximum(moved) + 1
+    let settle_max = max(settle_max, rejoin*step)
+    let before_rejoin = index lt rejoin
+    let swapped = ((trace_s gt vh) gt (trace_s[0] gt vh)) + ((trace_n gt vh) gt (trace_n[0] gt vh))
+    let unsafe = (trace_eq gt vh)*(joined gt 0) + (swapped gt 0)*before_rejoin
+    let overlap_max = max(overlap_max, mean(unsafe gt 0)*(window + 1)*step)
+    let window_margin = (rejoin - steer_last)*step
+    print release rejoin steer_last
 
     * Check S against Q and the phase at the strobe
     meas tran q_end find v(q) at=$&tstrobefall

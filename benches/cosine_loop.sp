@@ -38,10 +38,14 @@ Vstrobe_idle strobe_idle 0 0
 * them, and the steering is static.
 Vground_p vground_p 0 0.9
 Vground_n vground_n 0 0.9
-Vs s 0 {vdd}
-Vsb sb 0 0
-xdac1 vr vrb s sb vground_p vground_n vdd 0 cbss_dac w=11 l=11 wn=16 wp=16
-xdac2 vr vrb s sb vground_p vground_n vdd 0 cbss_dac w=5.44 l=5.44 wn=8 wp=8
+Vp p 0 {vdd}
+Vpb pb 0 0
+Vn n 0 0
+Vnb nb 0 {vdd}
+Veq eq 0 0
+Veqb eqb 0 {vdd}
+xdac1 vr vrb p pb n nb eq eqb vground_p vground_n vdd 0 cbss_dac w=11 l=11 wn=16 wp=16 weq=4
+xdac2 vr vrb p pb n nb eq eqb vground_p vground_n vdd 0 cbss_dac w=5.44 l=5.44 wn=8 wp=8
 
 * Start the filters at their mean so the coupling caps begin near their final charge
 .ic v(xdut.filt_a1)={vdd/2} v(xdut.filt_a2)={vdd/2} v(xdut.filt_a3)={vdd/2}

@@ -1,9 +1,10 @@
-macsig CBSS DAC charge, + - - + bit pattern
+macsig CBSS DAC charge, eight-bit Walsh pattern
 
+.include circuits/int1_core.spice
 .include benches/ports.inc
 
 .param strobe_guess = 7n
-.param cycles = 28
+.param cycles = 16
 
 * Supply and reference values for the measurements
 Vdd vdd 0 {vdd}
@@ -16,141 +17,195 @@ Rinn inp_source inn 100
 Vtest test 0 0
 
 * Comparator input standing in for int2
-* The + - - + pattern drives the bit with 0.1 V against the comparator's offset.
-* 0.28 of the first integrator's output is added. In the phase of the pattern that
-* keeps OTA1 within 1.5 steps of zero it disagrees with the pattern only half a step
-* from zero, where it is too weak to override it. In the other phase it overrides the
-* pattern 1.5 steps out, which moves the pattern into the centred phase whatever state
-* the divider and the offset leave. The pattern changes half a clock after each strobe.
-Vpattern pattern 0 pulse(-1 1 {ts/4 + strobe_guess + 2*ts} 200p 200p {2*ts - 200p} {4*ts})
-Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(pattern) + 0.14*(v(y1p) - v(y1n))
-Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(pattern) - 0.14*(v(y1p) - v(y1n))
+* The pattern + - - + - + + - is the product of square waves of 2, 4 and 8 clocks.
+* Its running sum stays within one step, and it holds a repeated and a changed bit
+* of each sign on the same cosine direction, which separates the offset charge of
+* a repeat from the half-period mismatch. 0.14 of the first integrator's output is
+* added, which overrides the pattern one step out and so moves the pattern into the
+* phase that keeps OTA1 centred whatever state the divider and the offset leave.
+* The pattern changes half a clock after each strobe.
+Vsquare1 square1 0 pulse(-1 1 {ts/4 + strobe_guess} 200p 200p {ts - 200p} {2*ts})
+Vsquare2 square2 0 pulse(-1 1 {ts/4 + strobe_guess} 200p 200p {2*ts - 200p} {4*ts})
+Vsquare3 square3 0 pulse(-1 1 {ts/4 + strobe_guess} 200p 200p {4*ts - 200p} {8*ts})
+Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(square1)*v(square2)*v(square3) + 0.14*(v(y1p) - v(y1n))
+Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(square1)*v(square2)*v(square3) - 0.14*(v(y1p) - v(y1n))
 Rbit_p bit_p_source bit_p 5k
 Rbit_n bit_n_source bit_n 5k
 
 * Blocks around the first integrator
 xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 bias
-xclock vdd 0 clk ck ph strobe q s sb bs clockgen
+xclock vdd 0 clk ck ph strobe q p pb n nb eq eqb bs clockgen
 xcosine vdd 0 vref ck ib3 ib4 vr vrb ph cosine_ref
 xcomparator vdd 0 bit_p bit_n strobe q qb comparator
-xint1 vdd 0 inp inn test vcm ib1 vr vrb s sb y1p y1n int1_core
-xint2 vdd 0 y1p y1n vcm ib2 vr vrb s sb y2p y2n int2
+xint1 vdd 0 inp inn test vcm ib1 vr vrb p pb n nb eq eqb y1p y1n int1_core
+xint2 vdd 0 y1p y1n vcm ib2 vr vrb p pb n nb eq eqb y2p y2n int2
 
 * Comparator input standing in as int2's load
 Cy2p y2p 0 20f
 Cy2n y2n 0 20f
 
-* Set start: first integrator at its common mode, cosine filters at their mean
+* Set start: first integrator at its common mode, cosine filters at their mean,
+* buffer inputs at their bias
 .ic v(y1p)=0.9 v(y1n)=0.9
+.ic v(xcosine.half)={vref/2} v(xcosine.in_a)={vref/2} v(xcosine.in_b)={vref/2}
 .ic v(xcosine.filt_a1)={vdd/2} v(xcosine.filt_a2)={vdd/2} v(xcosine.filt_a3)={vdd/2}
 .ic v(xcosine.filt_b1)={vdd/2} v(xcosine.filt_b2)={vdd/2} v(xcosine.filt_b3)={vdd/2}
 
 .tran 0.125n {cycles*ts} 0 1n
 
 .control
-save v(vdd) v(vref_nominal) v(strobe) v(vr) v(vrb) v(s) v(y1p) v(y1n)
+save v(vdd) v(vref_nominal) v(strobe) v(vr) v(vrb) v(p) v(n) v(y1p) v(y1n)
 run
 
 * Resample on the 0.125 ns grid for indexing
 let y1 = v(y1p) - v(y1n)
 let vr_level = v(vr)
-let steer = v(s)
+let joined = v(p) + v(n)
 let strobe_wave = v(strobe)
 let supply = v(vdd)
 let vref_wave = v(vref_nominal)
-linearize y1 vr_level steer strobe_wave supply vref_wave
+linearize y1 vr_level joined strobe_wave supply vref_wave
 
 * Strobe delay after the clock falling edge
-meas tran vdd_end find supply at=0.8u
+meas tran vdd_end find supply at=0.4u
 let strobe_level = vdd_end/2
 meas tran strobe_last when strobe_wave=$&strobe_level rise=last
 let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
 print strobe_delay
 
-* Sample the integrator and VR on each strobe of the last 12 clocks
-meas tran vref_value find vref_wave at=0.5u
-let first = 12
+* Find the sample just before the arrays are joined again after each strobe
+* A step runs from one rejoin to the next, so it holds exactly one steering state:
+* the charge taken at its rejoin, its cosine transition and the charge left at its
+* release. Any offset or gate charge that depends on the previous state is then
+* in the step of a repeated bit, where this bench compares it.
+meas tran vref_value find vref_wave at=0.3u
+let first = 6
+let measured = 8
+let joined_level = vdd_end/2
+let before_rejoin = vector(measured + 2)
 let index = 0
-let rising_plus = 0
-let rising_plus_count = 0
-let rising_minus = 0
-let rising_minus_count = 0
-let falling_plus = 0
-let falling_plus_count = 0
-let falling_minus = 0
-let falling_minus_count = 0
-let opening_sample = floor((0.75*31.25e-9 + strobe_delay + first*31.25e-9)/0.125e-9)
-let starting_level = y1[opening_sample]
-print starting_level
-
-* Sort the steps by the direction of VR and by the bit, which a step's sign gives
-while index < 12
-  let moment = 0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9
-  let here = floor(moment/0.125e-9)
-  let next = floor((moment + 31.25e-9)/0.125e-9)
-  let step = y1[next] - y1[here]
-  if vr_level[here] < vref_value/2
-    if step < 0
-      let rising_plus = rising_plus + step
-      let rising_plus_count = rising_plus_count + 1
-    else
-      let rising_minus = rising_minus + step
-      let rising_minus_count = rising_minus_count + 1
+while index < measured + 2
+  let here = floor((0.75*31.25e-9 + strobe_delay + (first - 1 + index)*31.25e-9)/0.125e-9)
+  let rejoin = here
+  let found_rejoin = 0
+  while rejoin < here + 120 & found_rejoin = 0
+    if joined[rejoin] < joined_level & joined[rejoin + 1] >= joined_level
+      let found_rejoin = rejoin
     end
-  else
-    if step < 0
-      let falling_plus = falling_plus + step
-      let falling_plus_count = falling_plus_count + 1
-    else
-      let falling_minus = falling_minus + step
-      let falling_minus_count = falling_minus_count + 1
-    end
+    let rejoin = rejoin + 1
   end
+  if found_rejoin = 0
+    echo "error: the arrays were not joined again after a strobe"
+  end
+  let before_rejoin[index] = found_rejoin - 4
   let index = index + 1
 end
-print rising_plus_count rising_minus_count falling_plus_count falling_minus_count
+let starting_level = y1[before_rejoin[1]]
+print starting_level
 
-* Halve the difference of the two bits in each direction, which cancels offset charge
-let charge_rising = (rising_minus/rising_minus_count - rising_plus/rising_plus_count)/2
-let charge_falling = (falling_minus/falling_minus_count - falling_plus/falling_plus_count)/2
+* Sort the steps by the direction of VR, the bit (a step's sign) and the bit before
+* Index 0 to 3: rising plus, rising minus, falling plus, falling minus.
+let changed_sum = vector(4)*0
+let changed_count = vector(4)*0
+let repeated_sum = vector(4)*0
+let repeated_count = vector(4)*0
+let index = -1
+let previous_plus = 0
+while index < measured
+  let here = before_rejoin[index + 1]
+  let next = before_rejoin[index + 2]
+  let step = y1[next] - y1[here]
+  let plus = step lt 0
+  if index >= 0
+    let bin = 2*(vr_level[here] ge vref_value/2) + 1 - plus
+    if plus = previous_plus
+      let repeated_sum[bin] = repeated_sum[bin] + step
+      let repeated_count[bin] = repeated_count[bin] + 1
+    else
+      let changed_sum[bin] = changed_sum[bin] + step
+      let changed_count[bin] = changed_count[bin] + 1
+    end
+  end
+  let previous_plus = plus
+  let index = index + 1
+end
+print changed_count repeated_count
+
+* Halve the difference of the two changed bits in each direction, which cancels offset charge
+let changed_mean = changed_sum/(changed_count + (changed_count eq 0))
+let charge_rising = (changed_mean[1] - changed_mean[0])/2
+let charge_falling = (changed_mean[3] - changed_mean[2])/2
 print charge_rising charge_falling
 
-* Steering edge against the plateau, over the strobes where S moves
-* The steering kicks VR by a few millivolts for about 2.5 ns, so the plateau is
-* searched outward from 3 ns either side of the edge.
-let steer_level = vdd_end/2
+* Compare repeated with changed bits of the same sign and direction
+* A step's size is its charge for either bit, so minus steps count as they are
+* and plus steps with their sign turned.
+let repeated_mean = repeated_sum/(repeated_count + (repeated_count eq 0))
+let pairs = 0
+let repeat_sum = 0
+let bin = 0
+while bin < 4
+  if repeated_count[bin] > 0 & changed_count[bin] > 0
+    let size = 2*(bin - 2*floor(bin/2)) - 1
+    let repeat_sum = repeat_sum + size*(repeated_mean[bin] - changed_mean[bin])
+    let pairs = pairs + 1
+  end
+  let bin = bin + 1
+end
+if pairs = 0
+  echo "error: the pattern gave no repeated and changed bits of one sign and direction"
+else
+  let repeat_charge_pct = 100*repeat_sum/pairs/(0.4*vref_value)
+  print pairs repeat_charge_pct
+end
+
+* Steering against the plateau, over the strobes of the measured clocks
+* The arrays are let go at the strobe and joined again once the bit has settled,
+* so the plateau must hold from the release to the rejoin. The steering kicks VR by
+* a few millivolts for about 2.5 ns, so the plateau is searched outward from 3 ns
+* either side of those edges.
 let after_start_ns = 1e3
 let before_end_ns = 1e3
 let index = 0
-while index < 12
+while index < measured
   let here = floor((0.75*31.25e-9 + strobe_delay + (first + index)*31.25e-9)/0.125e-9)
   let level = vr_level[here]
-  let edge = here - 16
-  let found = 0
-  while edge < here + 120 & found = 0
-    let following = edge + 1
-    if (steer[edge] - steer_level)*(steer[following] - steer_level) < 0
-      let found = edge
+  let release = here - 24
+  let found_release = 0
+  while release < here + 40 & found_release = 0
+    if joined[release] > joined_level & joined[release + 1] <= joined_level
+      let found_release = release
     end
-    let edge = edge + 1
+    let release = release + 1
   end
-  if found > 0
-    let opening = found - 24
+  let rejoin = here
+  let found_rejoin = 0
+  while rejoin < here + 120 & found_rejoin = 0
+    if joined[rejoin] < joined_level & joined[rejoin + 1] >= joined_level
+      let found_rejoin = rejoin
+    end
+    let rejoin = rejoin + 1
+  end
+  if found_release > 0 & found_rejoin > 0
+    let opening = found_release - 24
     while abs(vr_level[opening] - level) < 0.0025*vref_value & opening > here - 160
       let opening = opening - 1
     end
-    let closing = found + 24
+    let closing = found_rejoin + 24
     while abs(vr_level[closing] - level) < 0.0025*vref_value & closing < here + 160
       let closing = closing + 1
     end
-    let early = (found - opening)*0.125
-    let late = (closing - found)*0.125
+    let early = (found_release - opening)*0.125
+    let late = (closing - found_rejoin)*0.125
     if early < after_start_ns
       let after_start_ns = early
     end
     if late < before_end_ns
       let before_end_ns = late
     end
+  else
+    echo "error: no release and rejoin of the arrays found at a strobe"
+    let after_start_ns = -1
   end
   let index = index + 1
 end

@@ -18,9 +18,13 @@ xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 bias
 Vvrb vrb_source 0 {vref}
 Rvrb vrb_source vrb 100
 Rvr 0 vr 100
-Vs s_source 0 {vdd}
-Rs s_source s 100
-Rsb 0 sb 100
+Vp p_source 0 {vdd}
+Rp p_source p 100
+Rpb 0 pb 100
+Rn 0 n 100
+Rnb p_source nb 100
+Req 0 eq 100
+Reqb p_source eqb 100
 Rtest 0 test 100
 
 * Differential input through 100 ohm, centred on 0.9 V
@@ -36,14 +40,14 @@ Rinp inp_source inp 100
 Rinn inn_source inn 100
 
 * First integrator, opened at OTA1's outputs by the injection probes
-xint1 vdd1 0 inp inn test vcm ib1 vr vrb s sb y1p y1n drivep driven int1_open
+xint1 vdd1 0 inp inn test vcm ib1 vr vrb p pb n nb eq eqb y1p y1n drivep driven int1_open
 Vzp y1p drivep dc 0 ac 0
 Vzn y1n driven dc 0 ac 0
 Izp 0 y1p dc 0 ac 0
 Izn 0 y1n dc 0 ac 0
 
 * Load: the second integrator and the comparator behind it
-xint2 vdd2 0 y1p y1n vcm ib2 vr vrb s sb y2p y2n int2
+xint2 vdd2 0 y1p y1n vcm ib2 vr vrb p pb n nb eq eqb y2p y2n int2
 Rstrobe 0 strobe 100
 xcomparator vdd 0 y2p y2n strobe q qb comparator
 

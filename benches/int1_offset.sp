@@ -1,5 +1,7 @@
 macsig first-integrator input offset
 
+.include circuits/int1_core.spice
+
 * Supplies
 Vdd vdd 0 {vdd}
 
@@ -13,9 +15,13 @@ xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 bias
 Vvrb vrb_source 0 {vref}
 Rvrb vrb_source vrb 100
 Rvr 0 vr 100
-Vs s_source 0 {vdd}
-Rs s_source s 100
-Rsb 0 sb 100
+Vp p_source 0 {vdd}
+Rp p_source p 100
+Rpb 0 pb 100
+Rn 0 n 100
+Rnb p_source nb 100
+Req 0 eq 100
+Reqb p_source eqb 100
 Rtest 0 test 100
 
 * Close the integrator at DC
@@ -27,8 +33,8 @@ Rinp inp_source inp 100
 Rinn inn_source inn 100
 
 * First integrator with its load
-xint1 vdd 0 inp inn test vcm ib1 vr vrb s sb y1p y1n int1_core
-xint2 vdd 0 y1p y1n vcm ib2 vr vrb s sb y2p y2n int2
+xint1 vdd 0 inp inn test vcm ib1 vr vrb p pb n nb eq eqb y1p y1n int1_core
+xint2 vdd 0 y1p y1n vcm ib2 vr vrb p pb n nb eq eqb y2p y2n int2
 
 .control
 save v(inp) v(inn) v(y1p) v(y1n)

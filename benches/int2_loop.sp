@@ -1,5 +1,7 @@
 macsig OTA2 loop gain in int2, differential and common mode
 
+.include circuits/int1_core.spice
+
 * The open form of int2, with the OTA outputs on pins of their own
 .include circuits/int2.spice
 
@@ -18,9 +20,13 @@ xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 bias
 Vvrb vrb_source 0 {vref}
 Rvrb vrb_source vrb 100
 Rvr 0 vr 100
-Vs s_source 0 {vdd}
-Rs s_source s 100
-Rsb 0 sb 100
+Vp p_source 0 {vdd}
+Rp p_source p 100
+Rpb 0 pb 100
+Rn 0 n 100
+Rnb p_source nb 100
+Req 0 eq 100
+Reqb p_source eqb 100
 Rtest 0 test 100
 
 * Differential input through 100 ohm, centred on 0.9 V
@@ -36,10 +42,10 @@ Rinp inp_source inp 100
 Rinn inn_source inn 100
 
 * First integrator driving the second
-xint1 vdd1 0 inp inn test vcm ib1 vr vrb s sb y1p y1n int1_core
+xint1 vdd1 0 inp inn test vcm ib1 vr vrb p pb n nb eq eqb y1p y1n int1_core
 
 * Second integrator, opened at OTA2's outputs by the injection probes
-xint2 vdd2 0 y1p y1n vcm ib2 vr vrb s sb y2p y2n drivep driven int2_open
+xint2 vdd2 0 y1p y1n vcm ib2 vr vrb p pb n nb eq eqb y2p y2n drivep driven int2_open
 Vzp y2p drivep dc 0 ac 0
 Vzn y2n driven dc 0 ac 0
 Izp 0 y2p dc 0 ac 0

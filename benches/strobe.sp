@@ -20,12 +20,16 @@ Cclk clk 0 100f
 Vq q 0 0
 Vground ground 0 0.9
 xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 bias
-xclock vdd 0 clk ck ph strobe q s sb bs clockgen
+xclock vdd 0 clk ck ph strobe q p pb n nb eq eqb bs clockgen
 xcosine vdd 0 vref ck ib3 ib4 vr vrb ph cosine_ref
 Cdac_a vr ground 400f
 Cdac_b vrb ground 400f
-Csteer s 0 100f
-Csteerb sb 0 100f
+Cp p 0 100f
+Cpb pb 0 100f
+Cn n 0 100f
+Cnb nb 0 100f
+Ceq eq 0 20f
+Ceqb eqb 0 20f
 
 .tran 0.1n 1200n
 

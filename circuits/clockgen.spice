@@ -1,6 +1,6 @@
 * Clock generator
 
-.subckt clockgen VDD VSS CLK CK PH STROBE Q S SB BS
+.subckt clockgen VDD VSS CLK CK PH STROBE Q P PB N NB EQ EQB BS
 
 * Clock input buffer
 xinput CLK VSS VSS VDD VDD clkint sky130_fd_sc_hd__clkbuf_2
@@ -26,12 +26,38 @@ xstrobedriver sliced VSS VSS VDD VDD STROBE sky130_fd_sc_hd__clkinv_4
 xretime STROBE PH VSS VSS VDD VDD phr sky130_fd_sc_hd__dfxtp_1
 
 * Steering
-* Take S and SB from one XOR output, so that a glitch from the phase edge
-* arriving before the decision appears on both and they stay complementary.
 xsteer Q phr VSS VSS VDD VDD steer sky130_fd_sc_hd__xor2_1
-xsplit steer VSS VSS VDD VDD steerb sky130_fd_sc_hd__clkinv_1
-xsdriver steerb VSS VSS VDD VDD S sky130_fd_sc_hd__clkinv_2
-xsbdriver steer VSS VSS VDD VDD SB sky130_fd_sc_hd__clkinv_2
+
+* Hold the steering back
+* The retimed phase and a fast decision move the XOR within 0.4 ns of the
+* strobe, before the window has let the arrays go, so they are delayed by
+* one slow stage.
+xsteerdelay steer VSS VSS VDD VDD steerlateb delay_stage
+xsplit steerlateb VSS VSS VDD VDD steerlate sky130_fd_sc_hd__inv_1
+
+* Equaliser window
+* The window opens at the strobe and closes once the decision and the retimed
+* phase have settled, so a glitch of the steering while the bit is decided
+* reaches no DAC array. Its length follows the transistors, like the decision.
+xlate1 STROBE VSS VSS VDD VDD late1 delay_stage
+xlate2 late1 VSS VSS VDD VDD late2 delay_stage
+xlate3 late2 VSS VSS VDD VDD lateb delay_stage
+xlate lateb VSS VSS VDD VDD late sky130_fd_sc_hd__inv_1
+xwindow strobeb late VSS VSS VDD VDD window sky130_fd_sc_hd__nor2_1
+
+* Break before make
+* P and N open with the window but close only two inverters after it, and EQ
+* needs both off, so the equaliser never joins the two virtual grounds.
+xholdb window VSS VSS VDD VDD holdb sky130_fd_sc_hd__inv_1
+xhold holdb VSS VSS VDD VDD hold sky130_fd_sc_hd__inv_1
+xconnect window hold VSS VSS VDD VDD connect sky130_fd_sc_hd__nor2_1
+xpbgate steerlate connect VSS VSS VDD VDD PB sky130_fd_sc_hd__nand2_2
+xpdriver PB VSS VSS VDD VDD P sky130_fd_sc_hd__clkinv_2
+xnbgate steerlateb connect VSS VSS VDD VDD NB sky130_fd_sc_hd__nand2_2
+xndriver NB VSS VSS VDD VDD N sky130_fd_sc_hd__clkinv_2
+xwindowb window VSS VSS VDD VDD windowb sky130_fd_sc_hd__inv_1
+xeqgate windowb P N VSS VSS VDD VDD EQ sky130_fd_sc_hd__nor3_1
+xeqdriver EQ VSS VSS VDD VDD EQB sky130_fd_sc_hd__inv_1
 
 * Bit capture and BS register
 xstrobeinv STROBE VSS VSS VDD VDD strobeb sky130_fd_sc_hd__clkinv_1
@@ -53,12 +79,33 @@ cwire_ph PH VSS 5f
 cwire_phr phr VSS 3f
 cwire_q Q VSS 5f
 cwire_steer steer VSS 2f
-cwire_steerb steerb VSS 2f
-cwire_s S VSS 5f
-cwire_sb SB VSS 5f
+cwire_steerlateb steerlateb VSS 1f
+cwire_steerlate steerlate VSS 2f
+cwire_late1 late1 VSS 1f
+cwire_late2 late2 VSS 1f
+cwire_lateb lateb VSS 1f
+cwire_late late VSS 1f
+cwire_window window VSS 3f
+cwire_holdb holdb VSS 1f
+cwire_hold hold VSS 1f
+cwire_connect connect VSS 3f
+cwire_windowb windowb VSS 1f
+cwire_p P VSS 5f
+cwire_pb PB VSS 5f
+cwire_n N VSS 5f
+cwire_nb NB VSS 5f
+cwire_eq EQ VSS 3f
+cwire_eqb EQB VSS 3f
 cwire_strobeb strobeb VSS 2f
 cwire_captured captured VSS 2f
 cwire_bsraw bsraw VSS 2f
 cwire_bs BS VSS 5f
 
 .ends clockgen
+
+* Slow inverter
+* Long channels make a delay that tracks the logic's speed with few devices.
+.subckt delay_stage A VGND VNB VPB VPWR Y
+xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.6 ns into the next stage at tt
+xp Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+.ends delay_stage

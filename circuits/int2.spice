@@ -3,13 +3,13 @@
 .include ota_fc.spice
 .include cbss_dac.spice
 
-.subckt int2 VDD VSS INP INN VCM IB VR VRB S SB OUTP OUTN
-xcore VDD VSS INP INN VCM IB VR VRB S SB OUTP OUTN OUTP OUTN int2_open
+.subckt int2 VDD VSS INP INN VCM IB VR VRB P PB N NB EQ EQB OUTP OUTN
+xcore VDD VSS INP INN VCM IB VR VRB P PB N NB EQ EQB OUTP OUTN OUTP OUTN int2_open
 .ends int2
 
 * The OTA drives DRIVEP and DRIVEN, everything else hangs on OUTP and OUTN.
 * int2 ties them, and the loop bench breaks the loop between them.
-.subckt int2_open VDD VSS INP INN VCM IB VR VRB S SB OUTP OUTN DRIVEP DRIVEN
+.subckt int2_open VDD VSS INP INN VCM IB VR VRB P PB N NB EQ EQB OUTP OUTN DRIVEP DRIVEN
 
 * Input resistors
 xrp1 INP rinp1 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment, 39 kohm
@@ -44,7 +44,7 @@ xcin8 vgn OUTP sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 mf=1 $ matches xcip1
 
 * DAC2
 * The DAC's VGP is the summing node that moves OUTP, which is vgn here.
-xdac VR VRB S SB vgn vgp VDD VSS cbss_dac w=5.44 l=5.44 wn=8 wp=8
+xdac VR VRB P PB N NB EQ EQB vgn vgp VDD VSS cbss_dac w=5.44 l=5.44 wn=8 wp=8 weq=2
 
 * Estimated wire loads
 cwire_inp INP VSS 10f
