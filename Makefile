@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator check pending blocks layout clean
+.PHONY: all modulator check pending blocks crossings layout plots clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,6 +11,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK_BENCHES := strobe comparator clockgen cosine_loop
 BLOCK_CORNERS := tt ss_cold ff_hot ss_cold_low_rc ss_hot_high_rc ff_cold_low_rc ff_hot_high_rc
 JOBS ?= $(shell nproc)
+comma := ,
+space := $(subst ,, )
 
 all: modulator
 
@@ -19,7 +21,7 @@ modulator:
 	signoff sim signoff/macsig.toml modulator --corner tt
 
 # Test the project's own measurements, run sign-off whole on every configuration, then list what is open
-check:
+check: layout
 	@status=0; \
 	echo "== tests"; /usr/bin/python3 -m pytest -v tests || status=1; \
 	for config in $(RUNS); do \
@@ -29,6 +31,11 @@ check:
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# Run the whole modulator at the four crossings, then at typical with three mismatch seeds
+crossings: layout
+	signoff sim benches/blocks.toml modulator --corner $(subst $(space),$(comma),$(filter-out tt ss_cold ff_hot,$(BLOCK_CORNERS))) --samples 0 -j $(JOBS) --out build/crossings/corners
+	signoff sim benches/blocks.toml modulator --corner tt --samples 3 -j $(JOBS) --out build/crossings/seeds
+
 # Draw the first integrator's leaves in Magic into build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -37,6 +44,11 @@ build/layout/%.gds: layout/%.tcl
 	@echo "== magic $<"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -f $@ || { echo "no GDS written by $<"; tail -n 30 build/layout/$*.log; exit 1; }
+
+# Picture the drawn leaves side by side for the documents
+PYTHON_EXE ?= python3
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py
 
 pending:
 	@echo "== signoff/pending"

@@ -3,6 +3,11 @@ macsig OTA1 loop gain in int1_core, differential and common mode
 * The open form of int1_core, with the OTA outputs on pins of their own
 .include circuits/int1_core.spice
 
+* Blocks around it, which the drawn core's own configuration does not list
+.include circuits/bias.spice
+.include circuits/int2.spice
+.include circuits/comparator.spice
+
 * Supplies, one per block for the current figures
 Vdd vdd 0 {vdd}
 Vdd1 vdd1 0 {vdd}

@@ -436,6 +436,44 @@ route m2 0.5 $bus_left $vdd_y $rail_right $vdd_y
 pin VSS m2 $bus_left [expr {$vss_y - 0.25}] [expr {$bus_left + 0.5}] [expr {$vss_y + 0.25}]
 pin VDD m2 $bus_left [expr {$vdd_y - 0.25}] [expr {$bus_left + 0.5}] [expr {$vdd_y + 0.25}]
 
+# Tie the dummies to VSS
+# A floating dummy is a node that only capacitors join, and ngspice finds no
+# operating point for it. The ring is kept on metal 2 outside the plates,
+# because the kit's KLayout deck checks metal 2 against the MIM layer too.
+set ring_gap 0.6
+set ring_left [expr {[unit_x -1] - $plate_half_x - $ring_gap}]
+set ring_right [expr {[unit_x $columns] + $plate_half_x + $ring_gap}]
+set ring_bottom [expr {$array_bottom - $ring_gap}]
+set ring_top [expr {[unit_y $rows] + $plate_half_y + $ring_gap}]
+foreach y [list $ring_bottom $ring_top] {
+    route m2 0.4 [expr {$ring_left - 0.2}] $y [expr {$ring_right + 0.2}] $y
+}
+route m2 0.4 $ring_left $ring_bottom $ring_left $ring_top
+route m2 0.4 $ring_right [expr {$vss_y - 0.25}] $ring_right $ring_top
+route m2 0.5 $ring_right $vss_y $bus_left $vss_y
+
+# Strap each dummy's plates out to the ring
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        if {[info exists unit($column,$row)]} continue
+        set x [unit_x $column]
+        set y [unit_y $row]
+        if {$column < 0} {
+            route m3 0.4 [expr {$x - $plate_half_x + 0.1}] $y $ring_left $y
+            via2 $ring_left $y
+        } elseif {$column == $columns} {
+            route m3 0.4 [expr {$x + $plate_half_x - 0.1}] $y $ring_right $y
+            via2 $ring_right $y
+        } elseif {$row < 0} {
+            route m3 0.4 $x [expr {$y - $plate_half_y + 0.1}] $x $ring_bottom
+            via2 $x $ring_bottom
+        } else {
+            route m3 0.4 $x [expr {$y + $plate_half_y - 0.1}] $x $ring_top
+            via2 $x $ring_top
+        }
+    }
+}
+
 # Draw the top-plate buses
 foreach net {VGP VGN topa topb} {
     set xs [dict get $top_taps $net]
