@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator check pending blocks crossings layout plots clean
+.PHONY: all modulator check pending blocks crossings layout extract plots clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,7 +21,7 @@ modulator:
 	signoff sim signoff/macsig.toml modulator --corner tt
 
 # Test the project's own measurements, run sign-off whole on every configuration, then list what is open
-check: layout
+check: extract
 	@status=0; \
 	echo "== tests"; /usr/bin/python3 -m pytest -v tests || status=1; \
 	for config in $(RUNS); do \
@@ -32,7 +32,7 @@ check: layout
 	exit $$status
 
 # Run the whole modulator at the four crossings, then at typical with three mismatch seeds
-crossings: layout
+crossings: extract
 	signoff sim benches/blocks.toml modulator --corner $(subst $(space),$(comma),$(filter-out tt ss_cold ff_hot,$(BLOCK_CORNERS))) --samples 0 -j $(JOBS) --out build/crossings/corners
 	signoff sim benches/blocks.toml modulator --corner tt --samples 3 -j $(JOBS) --out build/crossings/seeds
 
@@ -44,6 +44,12 @@ build/layout/%.gds: layout/%.tcl
 	@echo "== magic $<"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -f $@ || { echo "no GDS written by $<"; tail -n 30 build/layout/$*.log; exit 1; }
+
+# Extract the drawn leaves and merge each device's fingers, which the benches simulate
+# Magic writes every finger as a device of its own, which doubled the modulator's CPU time.
+extract: layout
+	signoff extract layout/extract.toml
+	@for cell in $(LAYOUT_CELLS); do python3 tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # Picture the drawn leaves side by side for the documents
 PYTHON_EXE ?= python3

@@ -4,6 +4,8 @@ macsig CBSS DAC charge, eight-bit Walsh pattern
 .include benches/ports.inc
 
 .param strobe_guess = 7n
+.param unit_ratio = 0.05
+.csparam unit_ratio = {unit_ratio}
 .param cycles = 16
 
 * Supply and reference values for the measurements
@@ -20,15 +22,15 @@ Vtest test 0 0
 * The pattern + - - + - + + - is the product of square waves of 2, 4 and 8 clocks.
 * Its running sum stays within one step, and it holds a repeated and a changed bit
 * of each sign on the same cosine direction, which separates the offset charge of
-* a repeat from the half-period mismatch. 0.14 of the first integrator's output is
+* a repeat from the half-period mismatch. 0.56 of the first integrator's output is
 * added, which overrides the pattern one step out and so moves the pattern into the
 * phase that keeps OTA1 centred whatever state the divider and the offset leave.
 * The pattern changes half a clock after each strobe.
 Vsquare1 square1 0 pulse(-1 1 {ts/4 + strobe_guess} 200p 200p {ts - 200p} {2*ts})
 Vsquare2 square2 0 pulse(-1 1 {ts/4 + strobe_guess} 200p 200p {2*ts - 200p} {4*ts})
 Vsquare3 square3 0 pulse(-1 1 {ts/4 + strobe_guess} 200p 200p {4*ts - 200p} {8*ts})
-Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(square1)*v(square2)*v(square3) + 0.14*(v(y1p) - v(y1n))
-Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(square1)*v(square2)*v(square3) - 0.14*(v(y1p) - v(y1n))
+Bbit_p bit_p_source 0 V = 0.9 + 0.05*v(square1)*v(square2)*v(square3) + 0.56*(v(y1p) - v(y1n))
+Bbit_n bit_n_source 0 V = 0.9 - 0.05*v(square1)*v(square2)*v(square3) - 0.56*(v(y1p) - v(y1n))
 Rbit_p bit_p_source bit_p 5k
 Rbit_n bit_n_source bit_n 5k
 
@@ -46,10 +48,14 @@ Cy2n y2n 0 20f
 
 * Set start: first integrator at its common mode, cosine filters at their mean,
 * buffer inputs at their bias
+* The filters' mean sits about 10 mV below half the supply at every corner, because
+* the drivers' edges differ. Starting them at half the supply would leave the coupling
+* capacitors that much off, and that offset at the buffer inputs decays over about
+* 300 ns while it skews the rising against the falling edge.
 .ic v(y1p)=0.9 v(y1n)=0.9
 .ic v(xcosine.half)={vref/2} v(xcosine.in_a)={vref/2} v(xcosine.in_b)={vref/2}
-.ic v(xcosine.filt_a1)={vdd/2} v(xcosine.filt_a2)={vdd/2} v(xcosine.filt_a3)={vdd/2}
-.ic v(xcosine.filt_b1)={vdd/2} v(xcosine.filt_b2)={vdd/2} v(xcosine.filt_b3)={vdd/2}
+.ic v(xcosine.filt_a1)={vdd/2 - 0.01} v(xcosine.filt_a2)={vdd/2 - 0.01} v(xcosine.filt_a3)={vdd/2 - 0.01}
+.ic v(xcosine.filt_b1)={vdd/2 - 0.01} v(xcosine.filt_b2)={vdd/2 - 0.01} v(xcosine.filt_b3)={vdd/2 - 0.01}
 
 .tran 0.125n {cycles*ts} 0 1n
 
@@ -155,7 +161,7 @@ end
 if pairs = 0
   echo "error: the pattern gave no repeated and changed bits of one sign and direction"
 else
-  let repeat_charge_pct = 100*repeat_sum/pairs/(0.4*vref_value)
+  let repeat_charge_pct = 100*repeat_sum/pairs/(2*unit_ratio*vref_value)
   print pairs repeat_charge_pct
 end
 
@@ -213,9 +219,9 @@ let steer_after_plateau_start_ns = after_start_ns
 let steer_before_plateau_end_ns = before_end_ns
 print steer_after_plateau_start_ns steer_before_plateau_end_ns
 
-* Coefficient from the differential step 2 Q / C_int1, against the unit ratio 1/5
+* Coefficient from the differential step 2 Q / C_int1, against the unit ratio C_dac1/C_int1
 let coefficient = (charge_rising + charge_falling)/2/2/vref_value
-let coefficient_error_pct = 100*(coefficient/0.2 - 1)
+let coefficient_error_pct = 100*(coefficient/unit_ratio - 1)
 let half_period_mismatch_pct = 200*(charge_rising - charge_falling)/(charge_rising + charge_falling)
 print coefficient coefficient_error_pct half_period_mismatch_pct
 .endc

@@ -11,12 +11,42 @@ xcip1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit, same as 
 xcip2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
 xcip3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
 xcip4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
-xcip5 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit, 5 x C_dac1
+xcip5 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip6 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip7 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip8 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip9 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip10 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip11 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip12 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip13 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip14 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip15 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip16 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip17 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip18 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip19 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit
+xcip20 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_int1 unit, 20 x C_dac1 keeps y1 within the OTA's linear range
 xcin1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
 xcin2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
 xcin3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
 xcin4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
 xcin5 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin6 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin7 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin8 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin9 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin10 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin11 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin12 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin13 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin14 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin15 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin16 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin17 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin18 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin19 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
+xcin20 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ matches xcip1
 
 * DAC1 units
 xca topa VR sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 $ C_dac1, 250 fF gives R_in C_dac1 near Ts/2

@@ -12,14 +12,8 @@ xcore VDD VSS INP INN VCM IB VR VRB P PB N NB EQ EQB OUTP OUTN OUTP OUTN int2_op
 .subckt int2_open VDD VSS INP INN VCM IB VR VRB P PB N NB EQ EQB OUTP OUTN DRIVEP DRIVEN
 
 * Input resistors
-xrp1 INP rinp1 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment, 39 kohm
-xrp2 rinp1 rinp2 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment
-xrp3 rinp2 rinp3 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment
-xrp4 rinp3 vgp VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2 segment, 156 kohm with C_int2 gives Ts/0.4 and loads OTA1 lightly
-xrn1 INN rinn1 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
-xrn2 rinn1 rinn2 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
-xrn3 rinn2 rinn3 VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
-xrn4 rinn3 vgn VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
+xrp1 INP vgp VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ R_2, 39 kohm with C_int2 gives Ts/1.6, matching C_int1 at 20 units
+xrn1 INN vgn VSS sky130_fd_pr__res_high_po_1p41 l=166.5 mult=1 $ matches xrp1
 
 * OTA2
 xota VDD VSS vgp vgn DRIVEP DRIVEN OUTP OUTN VCM IB ota_fc k=0.5 wi=20 li=1 nfi=2
@@ -49,12 +43,6 @@ xdac VR VRB P PB N NB EQ EQB vgn vgp VDD VSS cbss_dac w=5.44 l=5.44 wn=8 wp=8 we
 * Estimated wire loads
 cwire_inp INP VSS 10f
 cwire_inn INN VSS 10f
-cwire_rinp1 rinp1 VSS 1f
-cwire_rinp2 rinp2 VSS 1f
-cwire_rinp3 rinp3 VSS 1f
-cwire_rinn1 rinn1 VSS 1f
-cwire_rinn2 rinn2 VSS 1f
-cwire_rinn3 rinn3 VSS 1f
 cwire_vgp vgp VSS 8f
 cwire_vgn vgn VSS 8f
 cwire_outp OUTP VSS 10f

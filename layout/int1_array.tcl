@@ -9,13 +9,20 @@ set nmos_length 0.15
 set pmos_length 0.35
 
 # Unit arrangement, bottom row first
-# P is a C_int1 unit on VGP, N one on VGN, A and B the DAC1 units. Five units
-# a side cannot share the exact centre of a 4 x 3 grid, so P and N are mirror
-# images about it and their centroids sit 0.1 pitch either side.
+# P is a C_int1 unit on VGP, N one on VGN, A and B the DAC1 units. N is P
+# turned half a turn about the array centre, as B is A, so the two sides also
+# see the same second-order gradients. Both centroids fall exactly on the
+# centre. A and B sit in columns that hold one other net only, because each
+# column routes at most two nets on either plate. Of the two vertical flips of
+# this pattern, this one matches the extracted coupling between each side's
+# top and bottom plates within 0.2 fF.
 set arrangement {
-    {P N P N}
-    {N A B P}
-    {P N P N}
+    {N P N P P N N}
+    {N P P N P N P}
+    {P A N P P N P}
+    {N P N N P B N}
+    {N P N P N N P}
+    {P P N N P N P}
 }
 array set unit_prefix {P xcip N xcin A xca B xcb}
 array set unit_top {P VGP N VGN A topa B topb}

@@ -77,6 +77,24 @@ in DAC2).
 current was doubled and its input pair widened, and R_2 was doubled with C_int2 and C_dac2 halved, which
 keeps the second integrator's coefficients and halves OTA1's load.
 
+**The first DAC's charge and OTA1's static error follow the output level.** benches/int1_linearity.sp holds
+the first integrator's output at the levels that a +0.5 FS run reaches (1.07, 0.96 and 1.17 V differential at
+tt, ss_cold and ff_hot). On the extracted leaves the charge spread is 1.15%, 0.28% and 2.50% and the static
+departure 784, 259 and 1555 uV, against 0.05% and 60 uV. The step away from the centre is up to 2.5% short at
+the outer levels. OTA1's gain under the R_2 load is only 107 to 274, and its two CMFB pairs saturate beyond
+about 0.1 V per side, so at ff_hot the output common mode rises by 0.18 V at 0.3 V per side and the upper
+output pushes its cascode into triode. This is open. On schematics, four times C_int1 with a quarter of R_2
+gives 0.019% and 31 uV at tt and 0.017% and 12 uV at ss_cold, but 0.108% and 105 uV at ff_hot. Adding a
+resistive common-mode sense to that reaches only 0.069% and 102 uV at ff_hot.
+
+**The DAC bench's half-period mismatch is mostly this level dependence.** At tt, ss_cold and ff_hot the dac
+bench reads 0.17%, 0.17% and 0.71% on schematics. Its pattern does not take equal numbers of outward and inward
+steps in each cosine direction, so the short outward steps show up as a rising against falling difference.
+When each level gets an inward and an outward step in both directions, the schematic mismatch is 0.014%,
+0.015% and 0.034% at the centre level. On the extracted leaves the linearity bench reads -0.46%, -0.29% and
+-0.46%, with the falling step the larger one at every level and in both steering states. Every segment of
+that bench starts with the rising edge, so a settling error after the preset has not yet been ruled out.
+
 ## Simulation
 
 **The comparator resolved the wrong way in the whole modulator at ngspice's default tolerance.** With
@@ -103,3 +121,9 @@ the run and said nothing about start-up. The bench now holds each common mode to
 the last 0.5 us, keeps the 0.25% plateau and the 0.8 V swing windows, and prints each window's settling time
 apart. In the CI run of the changed bench, tt settled in 0.44 us, with the common mode of OTA2 the last to
 enter its window.
+
+**Looser time-step control brought the wrong decisions back.** With trtol raised from 7 to 20 at reltol 1e-4,
+the whole modulator took 159 time points a clock instead of 262, and 8 of 40 decisions disagreed with the
+second integrator's sign, as at reltol 1e-3. The error lies in the step across the latch's regeneration, so
+trtol stays at its default. Gear integration took 40% more time points than the trapezoidal rule and was not
+kept either. The modulator benches now print wrong_decisions, which must be 0 at every corner.
