@@ -10,7 +10,7 @@ macsig first integrator linearity over its output range
 * with the cosine of its resistor corner. y_reach is the largest first integrator
 * output, either sign, over 64 clocks of a whole-modulator run at +0.5 FS.
 .param corner_index = {rp1 > 51 ? 1 : (rp1 < 46 ? 2 : 0)}
-.param y_reach = {corner_index == 1 ? 0.964 : (corner_index == 2 ? 1.167 : 1.068)}
+.param y_reach = {corner_index == 1 ? 0.241 : (corner_index == 2 ? 0.527 : 0.267)}
 .param weight_tt = {corner_index == 0 ? 1 : 0}
 .param weight_ss_cold = {corner_index == 1 ? 1 : 0}
 .param weight_ff_hot = {corner_index == 2 ? 1 : 0}
@@ -239,14 +239,14 @@ Bstrobe_shape strobe_shape 0 V = {weight_tt}*v(strobe_tt) + {weight_ss_cold}*v(s
 * rising edge. Levels are the steps' centres, placed so that the outer steps
 * end exactly at plus and minus y_reach.
 .param segment = 0
-.param unit_ratio = 0.2
+.param unit_ratio = 0.05
 .param step_size = {unit_ratio*vref}
 .csparam nominal_step = {2*unit_ratio*vref}
 .param level = {(floor(segment/2) - 1)*(y_reach - step_size)}
 .param steer_p = {segment - 2*floor(segment/2)}
 .param steer_n = {1 - steer_p}
 .param y1_start = {level + (2*steer_p - 1)*step_size}
-.param y2_start = {-0.46*level}
+.param y2_start = {-1.84*level}
 
 * Supply and bias current
 Vdd vdd 0 {vdd}
