@@ -32,7 +32,8 @@ array set unit_bottom {P OUTN N OUTP A VR B VRB}
 set unit_pitch_x [expr {$unit_size + 4.0}]
 set unit_pitch_y [expr {$unit_size + 2.0}]
 set bus_pitch 1.0
-set top_bus_pitch 2.0
+set top_bus_pitch 2.3
+set shield_offset 1.15
 
 # Geometry helpers
 proc on_grid {value} {
@@ -122,64 +123,54 @@ proc finger_pitch {l nf} {
     return [expr {$l + 0.29}]
 }
 
-# Draw a MOS with its guard ring and return the routing points
-# A is every odd source/drain stripe, B every even one. The gate fingers are
-# joined by bars at both ends and a link inside the ring, because the kit
-# alternates the poly contacts of short multi-finger gates.
-proc mos {instance device polarity w l nf x y link_side a_x b_x} {
-    place $instance $device $x $y w $w l $l nf $nf guard 1
-    set pitch [finger_pitch $l $nf]
+# Draw a one-finger MOS with its guard ring and return the routing points
+# The gate is joined by bars at both ends and a link inside the ring on each
+# side named in links. Both stripes are strapped near the end given by the
+# sign in toward, out to the verticals at left_x and right_x. The stripe named
+# in inner is strapped 0.6 um further in, because on a short NMOS the two via
+# pads cannot sit side by side.
+proc mos {instance device polarity w l x y links toward left_x right_x inner} {
+    place $instance $device $x $y w $w l $l nf 1 guard 1
+    set pitch [finger_pitch $l 1]
     set half_w [expr {$w / 2.0}]
-    set first [expr {-$nf * $pitch / 2.0}]
-    set last [expr {-$first}]
+    set last [expr {$pitch / 2.0}]
     set ring_x [expr {$last + 0.485}]
     set ring_y [expr {$half_w + ($polarity eq "n" ? 0.7 : 0.745)}]
     set pad_low [expr {$half_w + ($polarity eq "n" ? 0.16 : 0.205)}]
     set pad_high [expr {$pad_low + 0.23}]
 
     # Join the gate
-    if {$link_side eq "right"} {
-        set link_in [expr {$last + 0.3}]
-        set link_out [expr {$link_in + 0.23}]
-        set gate_x [expr {$link_in + 0.16}]
-        set bar_end [expr {$first + $pitch / 2.0 - 0.15}]
-    } else {
-        set link_in [expr {$first - 0.3}]
-        set link_out [expr {$link_in - 0.23}]
-        set gate_x [expr {$link_in - 0.16}]
-        set bar_end [expr {$last - $pitch / 2.0 + 0.15}]
+    set gate_xs {}
+    foreach side $links {
+        set sign [expr {$side eq "right" ? 1 : -1}]
+        set link_in [expr {$sign * ($last + 0.3)}]
+        set link_out [expr {$link_in + $sign * 0.23}]
+        set gate_x [expr {$link_in + $sign * 0.16}]
+        set bar_end [expr {-$sign * 0.15}]
+        foreach end {1 -1} {
+            rect m1 [expr {$x + $link_in}] [expr {$y + $end * $pad_low}] \
+                [expr {$x + $bar_end}] [expr {$y + $end * $pad_high}]
+        }
+        rect m1 [expr {$x + $link_in}] [expr {$y - $pad_high}] [expr {$x + $link_out}] [expr {$y + $pad_high}]
+        square m1 [expr {$x + $gate_x}] $y 0.32
+        stack12 [expr {$x + $gate_x}] $y
+        lappend gate_xs [expr {$x + $gate_x}]
     }
-    foreach sign {1 -1} {
-        rect m1 [expr {$x + $link_in}] [expr {$y + $sign * $pad_low}] \
-            [expr {$x + $bar_end}] [expr {$y + $sign * $pad_high}]
-    }
-    rect m1 [expr {$x + $link_in}] [expr {$y - $pad_high}] [expr {$x + $link_out}] [expr {$y + $pad_high}]
-    square m1 [expr {$x + $gate_x}] $y 0.32
-    stack12 [expr {$x + $gate_x}] $y
 
     # Strap the stripes
-    set strap_y [expr {$half_w - 0.35}]
-    if {$strap_y < 0} {set strap_y 0}
-    set a_left {} ; set a_right {} ; set b_left {} ; set b_right {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$first + $i * $pitch}]
-        if {$i % 2} {
-            via1 [expr {$x + $sx}] [expr {$y + $strap_y}]
-            if {$a_left eq ""} {set a_left $sx}
-            set a_right $sx
-        } else {
-            via1 [expr {$x + $sx}] [expr {$y - $strap_y}]
-            if {$b_left eq ""} {set b_left $sx}
-            set b_right $sx
-        }
+    set outer [expr {$half_w - 0.35}]
+    set straps [dict create]
+    foreach side {left right} stripe_x [list [expr {-$last}] $last] via_x [list $left_x $right_x] {
+        set offset [expr {$side eq $inner ? $outer - 0.6 : $outer}]
+        set strap_y [expr {$y + $toward * $offset}]
+        via1 [expr {$x + $stripe_x}] $strap_y
+        rect m2 [expr {$x + min($stripe_x - 0.16, $via_x - 0.185)}] [expr {$strap_y - 0.2}] \
+            [expr {$x + max($stripe_x + 0.16, $via_x + 0.185)}] [expr {$strap_y + 0.2}]
+        via2 [expr {$x + $via_x}] $strap_y
+        dict set straps $side $strap_y
     }
-    rect m2 [expr {$x + min($a_left - 0.16, $a_x - 0.185)}] [expr {$y + $strap_y - 0.2}] \
-        [expr {$x + max($a_right + 0.16, $a_x + 0.185)}] [expr {$y + $strap_y + 0.2}]
-    rect m2 [expr {$x + min($b_left - 0.16, $b_x - 0.185)}] [expr {$y - $strap_y - 0.2}] \
-        [expr {$x + max($b_right + 0.16, $b_x + 0.185)}] [expr {$y - $strap_y + 0.2}]
 
-    return [dict create gate_x [expr {$x + $gate_x}] strap_y $strap_y \
-        ring_x $ring_x ring_y $ring_y first $first pitch $pitch]
+    return [dict create gate_xs $gate_xs straps $straps ring_x $ring_x ring_y $ring_y]
 }
 
 # Tie a guard ring side to metal 1
@@ -351,78 +342,136 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # Steering and equaliser devices
-# Each column is one transmission gate: name, A node, B node, NMOS gate, PMOS gate, width
-set switches [list \
-    [list ap topa VGN P PB $switch_width] \
-    [list an topa VGP N NB $switch_width] \
-    [list bn topb VGP P PB $switch_width] \
-    [list bp topb VGN N NB $switch_width] \
-    [list eq topa topb EQ EQB $equaliser_width]]
-set switch_pitch 3.2
-set a_offset -0.05
-set b_offset 1.45
-set gate_nets {P PB N NB EQ EQB}
+# The block is mirrored about the equaliser, array A's switches on the left
+# and B's on the right, and the P and N switches of each half are mirrored
+# too, so every control line sees topa and topb alike. Plate and virtual
+# ground wires leave downward into the shielded bus band and gate lines
+# upward, so no control line runs next to a plate wire. The equaliser NMOS
+# sits under its PMOS on the axis and takes its gate up on metal 4.
+# Each column: name, polarity, gate, left net, right net, gate link side
+set switch_columns {
+    {ap n P VGN topa left}
+    {an n N topa VGP right}
+    {ap p PB VGN topa left}
+    {an p NB topa VGP right}
+    {}
+    {bp p NB VGN topb left}
+    {bn p PB topb VGP right}
+    {bp n N VGN topb left}
+    {bn n P topb VGP right}
+}
+array set mos_device {n sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8_lvt}
+array set mos_length [list n $nmos_length p $pmos_length]
+set column_pitch 3.2
+set switch_vertical 0.9
+set equaliser_vertical 1.4
+set gate_nets {EQ P N PB NB EQB}
 
-set vss_y [expr {$top_bus_y(VGP) + 2.0}]
-set nmos_y [expr {$vss_y + ($switch_width / 2.0 + 0.785)}]
-set channel_bottom [expr {$nmos_y + $switch_width / 2.0 + 0.87 + 1.0}]
+# Block levels
+set band_top [expr {$top_bus_y(VGP) + $shield_offset + 0.2}]
+set switch_y [expr {$band_top + 0.5 + $switch_width / 2.0 + 1.265}]
+set neq_y [expr {$switch_y - $switch_width / 2.0 + $equaliser_width / 2.0}]
+set peq_y [expr {$neq_y + $equaliser_width + 2.735}]
+set jog_y [expr {$peq_y + $equaliser_width / 2.0 + 1.4}]
+set vdd_y [expr {$switch_y + $switch_width / 2.0 + 1.9}]
 set index 0
 foreach net $gate_nets {
-    set gate_bus_y($net) [expr {$channel_bottom + $index * 0.9}]
+    set gate_bus_y($net) [expr {$vdd_y + 1.0 + $index * 0.9}]
     incr index
 }
-set pmos_y [expr {$channel_bottom + ([llength $gate_nets] - 1) * 0.9 + 1.2 + ($switch_width / 2.0 + 0.745 + 0.35)}]
-set vdd_y [expr {$pmos_y + ($switch_width / 2.0 + 0.83)}]
 set switch_left [expr {[unit_x $columns] + $plate_half_x + 3.0}]
+set switch_right [expr {$switch_left + ([llength $switch_columns] - 1) * $column_pitch}]
+set shield_y [list [expr {$top_bus_y(VGP) + $shield_offset}]]
+foreach net {VGP VGN topa topb} {
+    lappend shield_y [expr {$top_bus_y($net) - $shield_offset}]
+}
 set gate_taps [dict create]
+set drops {}
+
+# Tie an NMOS ring down to the top shield
+proc tie_to_shield {x ring_edge} {
+    global shield_y
+    set y [lindex $shield_y 0]
+    route m1 0.3 $x $ring_edge $x $y
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+# Tie a PMOS ring up to the supply rail
+proc tie_to_rail {x ring_edge} {
+    global vdd_y
+    route m1 0.3 $x $ring_edge $x $vdd_y
+    via1 $x $vdd_y
+}
 
 # Draw the transmission gates
 set index 0
-foreach entry $switches {
-    lassign $entry name a_net b_net nmos_gate pmos_gate width
-    set x [expr {$switch_left + $index * $switch_pitch}]
-    set nmos [mos xn$name sky130_fd_pr__nfet_01v8_lvt n $width $nmos_length 1 $x $nmos_y right $a_offset $b_offset]
-    set pmos [mos xp$name sky130_fd_pr__pfet_01v8_lvt p $width $pmos_length 1 $x $pmos_y left $a_offset $b_offset]
-
-    # Tie the rings to the rails
-    set tie_x [expr {$x - 0.45}]
-    set nmos_ring [ring_side $x $nmos_y $nmos bottom]
-    set pmos_ring [ring_side $x $pmos_y $pmos top]
-    route m1 0.3 $tie_x $nmos_ring $tie_x $vss_y
-    route m1 0.3 $tie_x $pmos_ring $tie_x $vdd_y
-    via1 $tie_x $vss_y
-    via1 $tie_x $vdd_y
-
-    # Join the pair and take it to the plate buses
-    set a_x [expr {$x + $a_offset}]
-    set b_x [expr {$x + $b_offset}]
-    set nmos_strap [dict get $nmos strap_y]
-    set pmos_strap [dict get $pmos strap_y]
-    via2 $a_x [expr {$nmos_y + $nmos_strap}]
-    via2 $a_x [expr {$pmos_y + $pmos_strap}]
-    via2 $b_x [expr {$nmos_y - $nmos_strap}]
-    via2 $b_x [expr {$pmos_y - $pmos_strap}]
-    route m3 0.3 $a_x [expr {$pmos_y + $pmos_strap}] $a_x $top_bus_y($a_net)
-    route m3 0.3 $b_x [expr {$pmos_y - $pmos_strap}] $b_x $top_bus_y($b_net)
-    via3 $a_x $top_bus_y($a_net)
-    via3 $b_x $top_bus_y($b_net)
-    dict lappend top_taps $a_net $a_x
-    dict lappend top_taps $b_net $b_x
-
-    # Take the gates to the buses
-    dict lappend gate_taps $nmos_gate [list [dict get $nmos gate_x] $nmos_y]
-    dict lappend gate_taps $pmos_gate [list [dict get $pmos gate_x] $pmos_y]
+foreach column $switch_columns {
+    set x [expr {$switch_left + $index * $column_pitch}]
     incr index
+    if {$column eq ""} {
+        set axis_x $x
+        continue
+    }
+    lassign $column name polarity gate left_net right_net link
+    set inner [expr {$polarity eq "n" ? $link : "none"}]
+    set geometry [mos x$polarity$name $mos_device($polarity) $polarity $switch_width $mos_length($polarity) \
+        $x $switch_y $link -1 -$switch_vertical $switch_vertical $inner]
+    if {$polarity eq "n"} {
+        tie_to_shield $x [ring_side $x $switch_y $geometry bottom]
+    } else {
+        tie_to_rail $x [ring_side $x $switch_y $geometry top]
+    }
+    foreach gate_x [dict get $geometry gate_xs] {
+        dict lappend gate_taps $gate [list $gate_x $switch_y]
+    }
+    lappend drops [list [expr {$x - $switch_vertical}] $left_net [dict get $geometry straps left]]
+    lappend drops [list [expr {$x + $switch_vertical}] $right_net [dict get $geometry straps right]]
 }
-set switch_right [expr {$switch_left + ($index - 1) * $switch_pitch}]
 
-# Merge the PMOS wells
-set pmos_ring [expr {$switch_width / 2.0 + 0.745}]
-rect nwell [expr {$switch_left - 1.2}] [expr {$pmos_y - $pmos_ring - 0.35}] \
-    [expr {$switch_right + 1.2}] [expr {$pmos_y + $pmos_ring + 0.35}]
+# Draw the equaliser on the axis
+set neq [mos xneq $mos_device(n) n $equaliser_width $nmos_length $axis_x $neq_y {left right} -1 \
+    -$equaliser_vertical $equaliser_vertical right]
+set peq [mos xpeq $mos_device(p) p $equaliser_width $pmos_length $axis_x $peq_y {left right} -1 \
+    -$equaliser_vertical $equaliser_vertical none]
+tie_to_shield $axis_x [ring_side $axis_x $neq_y $neq bottom]
+tie_to_rail $axis_x [ring_side $axis_x $peq_y $peq top]
+foreach gate_x [dict get $peq gate_xs] {
+    dict lappend gate_taps EQB [list $gate_x $peq_y]
+}
+foreach gate_x [dict get $neq gate_xs] {
+    set sign [expr {$gate_x > $axis_x ? 1 : -1}]
+    set tap_x [expr {$axis_x + $sign * ($equaliser_vertical + 0.1)}]
+    via3 $gate_x $neq_y
+    route m4 0.3 $gate_x $neq_y $gate_x [expr {$jog_y + 0.15}]
+    route m4 0.3 $gate_x $jog_y $tap_x $jog_y
+    via3 $tap_x $jog_y
+    dict lappend gate_taps EQ [list $tap_x $jog_y]
+}
+foreach side {left right} sign {-1 1} net {topa topb} {
+    lappend drops [list [expr {$axis_x + $sign * $equaliser_vertical}] $net [dict get $peq straps $side]]
+}
+
+# Drop the plate and virtual-ground wires to their buses
+foreach drop $drops {
+    lassign $drop x net strap_y
+    route m3 0.3 $x $strap_y $x $top_bus_y($net)
+    via3 $x $top_bus_y($net)
+    dict lappend top_taps $net $x
+}
+
+# Merge the PMOS wells around the equaliser NMOS
+set ring_half [expr {$switch_width / 2.0 + 0.745 + 0.17 + 0.35}]
+set well_half_x [expr {0.32 + 0.485 + 0.17 + 0.35}]
+rect nwell [expr {$switch_left + 2 * $column_pitch - $well_half_x}] [expr {$switch_y - $ring_half}] \
+    [expr {$axis_x - $column_pitch + $well_half_x}] [expr {$switch_y + $ring_half}]
+rect nwell [expr {$axis_x + $column_pitch - $well_half_x}] [expr {$switch_y - $ring_half}] \
+    [expr {$switch_right - 2 * $column_pitch + $well_half_x}] [expr {$switch_y + $ring_half}]
+rect nwell [expr {$axis_x - $column_pitch}] [expr {$peq_y - $equaliser_width / 2.0 - 1.265}] \
+    [expr {$axis_x + $column_pitch}] [expr {$switch_y + $ring_half}]
 
 # Draw the gate buses
-set bus_left [expr {$switch_left - 2.0}]
 foreach net $gate_nets {
     set y $gate_bus_y($net)
     set xs {}
@@ -432,16 +481,17 @@ foreach net $gate_nets {
         via2 $tap_x $y
         lappend xs $tap_x
     }
-    route m2 0.4 $bus_left $y [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y
-    pin $net m2 $bus_left [expr {$y - 0.2}] [expr {$bus_left + 0.4}] [expr {$y + 0.2}]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    route m2 0.4 $left $y $right $y
+    pin $net m2 [expr {$right - 0.4}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
 }
 
-# Draw the supply rails
-set rail_right [expr {$switch_right + 2.0}]
-route m2 0.5 $bus_left $vss_y $rail_right $vss_y
-route m2 0.5 $bus_left $vdd_y $rail_right $vdd_y
-pin VSS m2 $bus_left [expr {$vss_y - 0.25}] [expr {$bus_left + 0.5}] [expr {$vss_y + 0.25}]
-pin VDD m2 $bus_left [expr {$vdd_y - 0.25}] [expr {$bus_left + 0.5}] [expr {$vdd_y + 0.25}]
+# Draw the supply rail
+set rail_left [expr {$switch_left - 1.5}]
+set rail_right [expr {$switch_right + 1.5}]
+route m2 0.5 $rail_left $vdd_y $rail_right $vdd_y
+pin VDD m2 $rail_left [expr {$vdd_y - 0.25}] [expr {$rail_left + 0.5}] [expr {$vdd_y + 0.25}]
 
 # Tie the dummies to VSS
 # A floating dummy is a node that only capacitors join, and ngspice finds no
@@ -455,9 +505,9 @@ set ring_top [expr {[unit_y $rows] + $plate_half_y + $ring_gap}]
 foreach y [list $ring_bottom $ring_top] {
     route m2 0.4 [expr {$ring_left - 0.2}] $y [expr {$ring_right + 0.2}] $y
 }
-route m2 0.4 $ring_left $ring_bottom $ring_left $ring_top
-route m2 0.4 $ring_right [expr {$vss_y - 0.25}] $ring_right $ring_top
-route m2 0.5 $ring_right $vss_y $bus_left $vss_y
+route m2 0.4 $ring_left [lindex $shield_y end] $ring_left $ring_top
+route m2 0.4 $ring_right $ring_bottom $ring_right $ring_top
+pin VSS m2 [expr {$ring_left - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$ring_left + 0.2}] [expr {$ring_bottom + 0.2}]
 
 # Strap each dummy's plates out to the ring
 for {set row -1} {$row <= $rows} {incr row} {
@@ -482,8 +532,14 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 
 # Draw the top-plate buses
+# The topa and topb buses span the same stretch, so each plate sees the same
+# length of shield.
+set plate_xs [concat [dict get $top_taps topa] [dict get $top_taps topb]]
 foreach net {VGP VGN topa topb} {
     set xs [dict get $top_taps $net]
+    if {$net in {topa topb}} {
+        set xs $plate_xs
+    }
     set left [expr {[tcl::mathfunc::min {*}$xs] - 0.8}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + 0.8}]
     route m4 1.3 $left $top_bus_y($net) $right $top_bus_y($net)
@@ -491,6 +547,20 @@ foreach net {VGP VGN topa topb} {
         pin $net m4 $left [expr {$top_bus_y($net) - 0.65}] [expr {$left + 1.3}] [expr {$top_bus_y($net) + 0.65}]
     }
 }
+
+# Shield the buses from each other
+# Grounded metal 4 runs between and around the four buses, so that topa and
+# topb see the same neighbours whatever their lengths. The shields are tied at
+# both ends, past the bus ends.
+set shield_right [expr {$switch_right + $switch_vertical + 2.2}]
+set shield_tie_x [expr {$shield_right - 0.3}]
+foreach y $shield_y {
+    route m4 0.4 [expr {$ring_left - 0.3}] $y $shield_right $y
+    via2 $ring_left $y
+    via3 $ring_left $y
+    via3 $shield_tie_x $y
+}
+route m3 0.4 $shield_tie_x [lindex $shield_y 0] $shield_tie_x [lindex $shield_y end]
 
 # Write the layout
 select top cell
