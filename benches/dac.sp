@@ -6,7 +6,7 @@ macsig CBSS DAC charge, eight-bit Walsh pattern
 .param strobe_guess = 7n
 .param unit_ratio = 0.05
 .csparam unit_ratio = {unit_ratio}
-.param cycles = 16
+.param cycles = 24
 
 * Supply and reference values for the measurements
 Vdd vdd 0 {vdd}
@@ -57,6 +57,10 @@ Cy2n y2n 0 20f
 .ic v(xcosine.filt_a1)={vdd/2 - 0.01} v(xcosine.filt_a2)={vdd/2 - 0.01} v(xcosine.filt_a3)={vdd/2 - 0.01}
 .ic v(xcosine.filt_b1)={vdd/2 - 0.01} v(xcosine.filt_b2)={vdd/2 - 0.01} v(xcosine.filt_b3)={vdd/2 - 0.01}
 
+* Solve with KLU and bypass quiet devices
+* KLU breaks .noise, so the option stays in the transient decks instead of [spice].
+.option klu bypass=1
+
 .tran 0.125n {cycles*ts} 0 1n
 
 .control
@@ -73,7 +77,7 @@ let vref_wave = v(vref_nominal)
 linearize y1 vr_level joined strobe_wave supply vref_wave
 
 * Strobe delay after the clock falling edge
-meas tran vdd_end find supply at=0.4u
+meas tran vdd_end find supply at=0.7u
 let strobe_level = vdd_end/2
 meas tran strobe_last when strobe_wave=$&strobe_level rise=last
 let strobe_delay = strobe_last - 0.75*31.25e-9 - floor((strobe_last - 0.75*31.25e-9)/31.25e-9)*31.25e-9
@@ -84,8 +88,8 @@ print strobe_delay
 * the charge taken at its rejoin, its cosine transition and the charge left at its
 * release. Any offset or gate charge that depends on the previous state is then
 * in the step of a repeated bit, where this bench compares it.
-meas tran vref_value find vref_wave at=0.3u
-let first = 6
+meas tran vref_value find vref_wave at=0.6u
+let first = 14
 let measured = 8
 let joined_level = vdd_end/2
 let before_rejoin = vector(measured + 2)

@@ -15,6 +15,10 @@ Vtest test 0 0
 
 xdut vdd 0 vref ibias clk inp inn test bs macsig
 
+* Solve with KLU and bypass quiet devices
+* KLU breaks .noise, so the option stays in the transient decks instead of [spice].
+.option klu bypass=1
+
 .tran 0.125n 3u 0 1n
 
 .control

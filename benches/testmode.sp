@@ -3,7 +3,7 @@ macsig test mode, TEST high with the inputs driven at +FS
 .include circuits/macsig.spice
 .include benches/ports.inc
 
-.param settle = {24*ts}
+.param settle = {8*ts}
 .param count = 128
 
 * Supply
@@ -18,20 +18,33 @@ Vtest test 0 {vdd}
 
 xdut vdd 0 vref ibias clk inp inn test bs macsig
 
+* Start the integrators at VCM and the cosine filters at their mean
+* The coupling capacitors still settle over about 300 ns, which moves the
+* cosine edges by a fraction of a nanosecond but not the charge of a DAC step.
+.ic v(xdut.y1p)={vdd/2} v(xdut.y1n)={vdd/2} v(xdut.y2p)={vdd/2} v(xdut.y2n)={vdd/2}
+.ic v(xdut.xcosine.filt_a1)={vdd/2} v(xdut.xcosine.filt_a2)={vdd/2} v(xdut.xcosine.filt_a3)={vdd/2}
+.ic v(xdut.xcosine.filt_b1)={vdd/2} v(xdut.xcosine.filt_b2)={vdd/2} v(xdut.xcosine.filt_b3)={vdd/2}
+
+* Solve with KLU and bypass quiet devices
+* KLU breaks .noise, so the option stays in the transient decks instead of [spice].
+.option klu bypass=1
+
 .tran 0.125n {settle + (count + 1)*ts} 0 1n
 
 .control
-save v(bs) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+save v(bs) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.strobe) v(xdut.q)
 run
 
 * Resample on the 0.125 ns grid for indexing
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
 let bitstream = v(bs)
-linearize y1 y2 bitstream
+let strobe_wave = v(xdut.strobe)
+let decision = v(xdut.q)
+linearize y1 y2 bitstream strobe_wave decision
 
 * Integrator swings over the counted clocks, differential
-let start = 24*31.25e-9
+let start = 8*31.25e-9
 let stop = start + 128*31.25e-9
 meas tran y1_max max y1 from=$&start to=$&stop
 meas tran y1_min min y1 from=$&start to=$&stop

@@ -1,6 +1,7 @@
 * Clipped cosine reference
 
 .include buffer_ab.spice
+.include driver.spice
 
 .subckt cosine_ref VDD VSS VREF CK IBA IBB VR VRB PH
 
@@ -9,8 +10,8 @@ xdivider CK phase_b VSS VSS VDD VDD PH phase_b sky130_fd_sc_hd__dfxbp_1
 
 * Drive both filters from matched inverters
 * Path A ends on VR, which follows PH; path B ends on VRB.
-xdrive_a phase_b VSS VSS VDD VDD drive_a sky130_fd_sc_hd__inv_16
-xdrive_b PH VSS VSS VDD VDD drive_b sky130_fd_sc_hd__inv_16
+xdrive_a VDD VSS phase_b drive_a driver nf=16 wn=0.65 wp=0.8 $ 16 fingers as in an inv_16, with a narrower regular-VT PMOS for the same rising lag
+xdrive_b VDD VSS PH drive_b driver nf=16 wn=0.65 wp=0.8 $ matches path A
 
 * Filter path A in three RC stages
 xfilter_a1 drive_a filt_a1 VSS sky130_fd_pr__res_high_po_1p41 l=2.35 $ 820 ohm; wide strip keeps the inverter's share of the first pole small

@@ -10,29 +10,52 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 31.25e-9
 EDGE = 0.25 * PERIOD + 0.6e-9
+STROBE = 0.75 * PERIOD + 7e-9
 
 
-def deck(bits, clocks_simulated, folder):
-    """Write a deck whose BS follows bits, one a clock, moving 0.6 ns after each clock rising edge."""
+def steps(values, offset):
+    """Return PWL points that move to each value, one a clock, 50 ps after offset."""
     points = ["0 0"]
     level = 0.0
-    for index, bit in enumerate(bits):
-        moment = index * PERIOD + EDGE
-        target = 1.8 * bit
+    for index, value in enumerate(values):
+        moment = index * PERIOD + offset
         points.append(f"{moment:.6e} {level}")
-        points.append(f"{moment + 50e-12:.6e} {target}")
-        level = target
-    body = "\n".join(f"+ {point}" for point in points)
+        points.append(f"{moment + 50e-12:.6e} {value}")
+        level = value
+    return "\n".join(f"+ {point}" for point in points)
+
+
+def deck(bits, clocks_simulated, folder, inputs=None, states=None):
+    """Write a deck whose BS follows bits, one a clock, moving 0.6 ns after each clock rising edge.
+
+    The strobe rises 7 ns after each clock falling edge. Y2 takes each of inputs 15 ns before
+    a strobe, and the latch takes each of states 0.5 ns after it.
+    """
+    inputs = inputs if inputs is not None else [0.1] * len(bits)
+    states = states if states is not None else [1] * len(bits)
     text = f"""count test
 Vbs bs 0 pwl(
-{body}
+{steps([1.8 * bit for bit in bits], EDGE)}
 + )
 Rbs bs 0 1k
+Vstrobe strobe 0 pulse(0 1.8 {STROBE:.6e} 100p 100p 15.5n {PERIOD:.6e})
+Rstrobe strobe 0 1k
+Vy2 y2 0 pwl(
+{steps(inputs, STROBE - 15e-9)}
++ )
+Ry2 y2 0 1k
+Vq q 0 pwl(
+{steps([1.8 * state for state in states], STROBE + 0.5e-9)}
++ )
+Rq q 0 1k
 .tran 0.125n {clocks_simulated * PERIOD:.6e} 0 1n
 .control
 run
 let bitstream = v(bs)
-linearize bitstream
+let strobe_wave = v(strobe)
+let decision = v(q)
+let y2 = v(y2)
+linearize bitstream strobe_wave decision y2
 let count_start = 0
 let count_clocks = 256
 .endc
@@ -98,7 +121,31 @@ def test_truncated_stream_fails(tmp_path):
 def test_missing_stream_fails(tmp_path):
     print("counting without a bitstream vector")
     path = deck(known_bits(), 258, tmp_path)
-    path.write_text(path.read_text().replace("let bitstream = v(bs)\nlinearize bitstream\n", ""))
+    text = path.read_text().replace("let bitstream = v(bs)\n", "")
+    path.write_text(text.replace("linearize bitstream ", "linearize "))
     text = run(path)
     assert "error: the bitstream is missing or ends before the last counted clock" in text
     assert figure(text, "ones_density") is None
+
+
+def test_wrong_decisions(tmp_path):
+    # Four decisions disagree with Y2, but one of them is on an input of 1 mV, which is not checked.
+    print("counting three wrong decisions among 255 checked strobes")
+    bits = known_bits()
+    inputs = [0.05 if bit else -0.05 for bit in bits]
+    states = list(bits)
+    for index in (0, 17, 255):
+        states[index] = 1 - states[index]
+    inputs[100] = 0.001 if bits[100] == 0 else -0.001
+    text = run(deck(bits + [0, 0], 258, tmp_path, inputs + [0.05, 0.05], states + [1, 1]))
+    assert figure(text, "decisions_checked") == 255
+    assert figure(text, "wrong_decisions") == 3
+
+
+def test_missing_strobe_counts_as_wrong(tmp_path):
+    print("counting decisions when the strobe stops")
+    path = deck(known_bits() + [0, 0], 258, tmp_path)
+    path.write_text(path.read_text().replace(f"15.5n {PERIOD:.6e}", f"15.5n {2 * PERIOD:.6e}"))
+    text = run(path)
+    assert "error: no single clean strobe in counted clock" in text
+    assert figure(text, "wrong_decisions") == 128
