@@ -51,6 +51,8 @@ meas tran cm1_final avg cm1 from=2.45u to=2.95u
 meas tran cm2_final avg cm2 from=2.45u to=2.95u
 
 * Sample each strobe and keep the last one out of each settled window
+* OTA1's differential output stays within about 0.15 V at zero input once the loop
+* runs, so 0.25 V marks an integrator that has not yet left its rail.
 let plateau_last = ramp_90
 let cm1_last = ramp_90
 let cm2_last = ramp_90
@@ -74,7 +76,7 @@ while index < 94
   if abs(cm2[sample] - cm2_final) > 0.05
     let cm2_last = moment
   end
-  if abs(y1[sample]) > 0.8
+  if abs(y1[sample]) > 0.25
     let swing_last = moment
   end
   let index = index + 1
