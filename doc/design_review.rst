@@ -87,7 +87,7 @@ part that is not built yet stands in ``signoff/pending`` until it lands.
        is drawn.
      - Minor
      - Kept, because it is stricter. ``signoff sim --schematic`` records the schematic figures.
-     - The core layout, once it lands.
+     - The README records both, from the CI run and from ``signoff sim --schematic``.
 
 Second review of the plan
 -------------------------
@@ -110,10 +110,9 @@ circuits as built.
        the repeat rate of the bitstream, which rises with the signal's magnitude. The second harmonic is
        about 0.24 mV peak, worth about 2 dB of SNDR, and the + - - + pattern of ``dac`` cancels it.
      - Serious
-     - Open. Shorting the two arrays' top plates on every plateau would make the charge the same on every
-       clock. It needs a third gate per array and a short pulse from the clock generator, which is a
-       change of the plan that gets its own review.
-     - Listed in ``signoff/pending``. The model must carry the repeat-dependent charge at three-sigma
+     - The two arrays' top plates are shorted on every plateau, so the charge is the same on every clock
+       (V3 below).
+     - ``dac_repeat_charge``. The model carries the remaining repeat-dependent charge at three-sigma
        offset when it lands.
    * - S2
      - The BS register clocked on CLK rising sampled the SR latch while it could still change, at ss_cold
@@ -132,3 +131,68 @@ circuits as built.
        at VDD/2, so it follows the lag across the passive corners.
      - ``dac`` prints where the steering edge falls on the plateau at every corner. The strobe against the
        plateau centre at both passive crossings is recorded in the datasheet.
+
+Review of the first landing
+---------------------------
+
+The first transistor-level landing was read again against the specification before the first integrator
+was drawn. Each case below was reproduced with a run, and the fix was made in the circuits before the
+drawing, so the core was drawn once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - CI took 218 CPU-minutes, about 110 of the 120 minutes that a 2-core machine allows, before the
+       extracted core. A 20-clock profile of the whole modulator spent 3.6 s of CPU a clock, 75% of it in
+       device evaluation, and 232 of its 431 transistors were logic. Magic's extraction then doubled the
+       device count of OTA1, because it writes every finger as a device.
+     - Serious
+     - The cosine filter drivers are nf-finger inverters, the transient decks run KLU with bypass, the
+       whole-modulator benches start from a set state with 8 clocks of settling, the DAC bench runs 24
+       clocks, and the extracted fingers are merged back into multi-finger devices before simulation.
+       Looser time-step control brought wrong decisions back and was not kept.
+     - ``wrong_decisions`` (0 at every corner) and the CPU table of the README, from the CI log.
+   * - V2
+     - OTA1 keeps half its gain only within about 0.21 V per side, while the first integrator swung to
+       1.10 V differential at +0.5 FS. On the extracted leaves the DAC charge moved by 1.15%, 0.28% and
+       2.50% over that range, and OTA1's static error departed from a line by 784, 259 and 1555 uV (tt,
+       ss_cold, ff_hot).
+     - Serious
+     - C_int1 is 20 units a side with R_2 at a quarter, which keeps the loop coefficients and swings the
+       first integrator a quarter as far. At ff_hot, +0.5 FS still reaches 0.53 V, where the loaded gain
+       of 73 compresses, so the static departure misses there. A resistive common-mode sense was tried
+       and not kept.
+     - ``int1_charge_spread`` and ``int1_static_departure`` (``int1_linearity``). The ff_hot departure is
+       listed in ``signoff/pending``.
+   * - V3
+     - OTA1's offset moved C_dac1 times the offset only when a bit repeated (S1), 0.26% of the DAC step at
+       three sigma.
+     - Serious
+     - Both arrays are let go at the strobe, their top plates are shorted on the plateau and they are
+       joined again once the bit has settled, so the offset moves the same charge on every clock. The
+       clock generator makes the window break-before-make and holds the steering back by one slow stage.
+     - ``dac_repeat_charge`` over 30 seeds, and the clock generator bench, which counts any steering move
+       outside the window.
+   * - V4
+     - ff_hot read 0.660 against 0.665, and the slow, cold, low-passive crossing 0.668.
+     - Serious
+     - R_in is 3% longer, which centres the full scale between the corners.
+     - ``density`` at the three corners, and ``make crossings`` at the four crossings and three seeds,
+       recorded in the README.
+   * - V5
+     - The half-period mismatch read 0.04, -0.07 and 0.14% without mismatch and -0.20 to +0.35% over 30
+       seeds, against a 0.05% budget.
+     - Serious
+     - Three causes were found. OTA1's charge followed its output level, which the DAC pattern visited
+       unequally (fixed with V2). The DAC bench's buffer inputs started about 10 mV off their mean, which
+       skews the edges by about 0.06% per millivolt while it decays (the bench now starts them there). In the
+       drawn array the switches' gate lines coupled unequally into the two top plates, which read -0.54%
+       (the switch block is now mirrored and the top-plate buses shielded).
+     - ``dac_half_period_mismatch``, and the figure of each corner in the README.

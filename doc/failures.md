@@ -24,6 +24,12 @@ several nanoseconds, and the chain was also most of the transistors of the whole
 long runs slow. D is now a half-size replica of the cosine filter, in the same res_high_po and MIM, driven by
 the inverted clock and sliced by an inverter.
 
+**The first equaliser window let the arrays go 1.4 ns after the strobe, but the steering moved at 0.4 ns.**
+The retimed phase and a fast decision reach the XOR within 0.4 ns of the strobe, while the window passes
+through four gates and the 100 fF steering lines. A steering move ahead of the release would carry the offset
+charge again. The XOR output now passes one long-channel stage before the gates, which holds it back by about
+1 ns, and the clock generator bench counts any move of P or N outside the window (none at the three corners).
+
 ## Cosine reference
 
 **The output stage's quiescent current ran from 0.9 uA to 180 uA over the corners.** The first output stage
@@ -83,9 +89,12 @@ tt, ss_cold and ff_hot). On the extracted leaves the charge spread is 1.15%, 0.2
 departure 784, 259 and 1555 uV, against 0.05% and 60 uV. The step away from the centre is up to 2.5% short at
 the outer levels. OTA1's gain under the R_2 load is only 107 to 274, and its two CMFB pairs saturate beyond
 about 0.1 V per side, so at ff_hot the output common mode rises by 0.18 V at 0.3 V per side and the upper
-output pushes its cascode into triode. This is open. On schematics, four times C_int1 with a quarter of R_2
-gives 0.019% and 31 uV at tt and 0.017% and 12 uV at ss_cold, but 0.108% and 105 uV at ff_hot. Adding a
-resistive common-mode sense to that reaches only 0.069% and 102 uV at ff_hot.
+output pushes its cascode into triode. On schematics, four times C_int1 with a quarter of R_2
+gave 0.019% and 31 uV at tt and 0.017% and 12 uV at ss_cold, but 0.108% and 105 uV at ff_hot. Adding a
+resistive common-mode sense to that reaches only 0.069% and 102 uV at ff_hot. C_int1 is now 20 units a side with R_2 at a quarter, so y1 swings a quarter as far
+for the same loop coefficients. On the extracted leaves the spread is then 0.009%, 0.009% and 0.016% and the
+departure 29, 11 and 702 uV at tt, ss_cold and ff_hot. At ff_hot the full scale is smallest, so +0.5 FS still
+takes y1 to 0.53 V, where the loaded gain of 73 compresses. That departure is listed as open.
 
 **The DAC bench's half-period mismatch is mostly this level dependence.** At tt, ss_cold and ff_hot the dac
 bench reads 0.17%, 0.17% and 0.71% on schematics. Its pattern does not take equal numbers of outward and inward
@@ -94,6 +103,26 @@ When each level gets an inward and an outward step in both directions, the schem
 0.015% and 0.034% at the centre level. On the extracted leaves the linearity bench reads -0.46%, -0.29% and
 -0.46%, with the falling step the larger one at every level and in both steering states. Every segment of
 that bench starts with the rising edge, so a settling error after the preset has not yet been ruled out.
+
+## Layout
+
+**The extracted array's operating point failed with a singular matrix.** Each dummy MIM unit had its top plate
+strapped to its own bottom plate and nothing else, so the extracted netlist held 18 nodes joined only by
+capacitors. ngspice fell back to a transient operating point and the loop bench read y2 at 1.4 V. The dummies
+are now tied to VSS through a metal 2 ring.
+
+**The extracted core doubled the CPU time of every bench.** Magic writes each finger of a multi-finger
+transistor as a device of its own, so OTA1 came out as 289 devices instead of 34, and a 17-clock profile of
+the whole modulator took 134 s against 63 s on schematics. tools/merge_fingers.py now merges parallel fingers
+of each extracted leaf back into one device with their summed widths, areas and perimeters, and keeps every
+parasitic capacitor. The same profile then took 58 s.
+
+**The extracted array gave a half-period mismatch of -0.54% at tt.** With the array's schematic and the other
+two leaves extracted it read -0.14%. The gate lines of the steering switches coupled up to 0.7 fF more into
+one top plate than the other, and P, N, PB and NB coupled differently into each, so the charge that the
+switches' edges leave on the plates followed the steering state. The switch block is now mirrored about the
+equaliser, the gate lines leave the switches away from the plate wires, and grounded shields run between the
+top-plate buses. Every such pair now matches within 0.07 fF and the mismatch reads -0.13% at tt.
 
 ## Simulation
 
@@ -127,3 +156,18 @@ the whole modulator took 159 time points a clock instead of 262, and 8 of 40 dec
 second integrator's sign, as at reltol 1e-3. The error lies in the step across the latch's regeneration, so
 trtol stays at its default. Gear integration took 40% more time points than the trapezoidal rule and was not
 kept either. The modulator benches now print wrong_decisions, which must be 0 at every corner.
+
+**The DAC bench's figures moved with the length of its settling.** The cosine's coupling capacitors settle with
+a 280 ns time constant, and the filter nodes' mean sits about 10 mV below half the supply because the drivers'
+rising and falling edges differ. Starting the filters at half the supply left that offset on the buffer inputs,
+where it skews the rising against the falling edge by about 0.06% of half-period mismatch per millivolt. A run
+of 16 clocks read 0.22% at tt where one of 40 read 0.02%. The filters now start 10 mV below half the supply and
+the bench counts from the 14th clock. Its half-period figure agrees with a 40-clock run within 0.05% at tt and
+ff_hot, its coefficient within 0.2%.
+
+**A repeat figure taken from strobe to strobe held the transition's settling.** The residue of a step still
+settling at the next strobe adds the last bit to the next step, which reads as a repeat difference of 0.17% at
+tt. Each step now runs from just before one rejoin to just before the next, so it holds one steering state.
+A figure taken only across the plateau, from just before the release to just after the rejoin, was tried and
+dropped. It read 1.05% because it caught the switches' release charge, which the rejoin takes back later in the
+same plateau.
