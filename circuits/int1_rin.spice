@@ -5,24 +5,24 @@
 .subckt int1_rin INP INN VCM TEST VGP VGN VDD VSS
 
 * Input resistors
-xrp1 INP rinp1 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ R_in segment, 16.2 kohm
-xrp2 rinp1 rinp2 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ R_in segment
-xrp3 rinp2 rinp3 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ R_in segment
-xrp4 rinp3 rinpend VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ R_in segment, 64.7 kohm in all with the mux gate, 3% above Ts/2 with C_dac1 to centre the full scale over the corners
-xrn1 INN rinn1 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrn2 rinn1 rinn2 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrn3 rinn2 rinn3 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrn4 rinn3 rinnend VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
+xrp1 INP rinp1 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ R_in segment, 15.2 kohm
+xrp2 rinp1 rinp2 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ R_in segment
+xrp3 rinp2 rinp3 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ R_in segment
+xrp4 rinp3 rinpend VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ R_in segment, 61 kohm in all with the mux gate, which centres the extracted core's density between ss_cold and ff_hot
+xrn1 INN rinn1 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrn2 rinn1 rinn2 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrn3 rinn2 rinn3 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrn4 rinn3 rinnend VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
 
 * Test-mode resistors from VCM
-xrtp1 VCM rtestp1 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtp2 rtestp1 rtestp2 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtp3 rtestp2 rtestp3 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtp4 rtestp3 rtestpend VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtn1 VCM rtestn1 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtn2 rtestn1 rtestn2 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtn3 rtestn2 rtestn3 VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
-xrtn4 rtestn3 rtestnend VSS sky130_fd_pr__res_high_po_1p41 l=69 mult=1 $ matches xrp1
+xrtp1 VCM rtestp1 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtp2 rtestp1 rtestp2 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtp3 rtestp2 rtestp3 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtp4 rtestp3 rtestpend VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtn1 VCM rtestn1 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtn2 rtestn1 rtestn2 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtn3 rtestn2 rtestn3 VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
+xrtn4 rtestn3 rtestnend VSS sky130_fd_pr__res_high_po_1p41 l=65 mult=1 $ matches xrp1
 
 * Test inverter
 xmtestn testb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight mux gates, settles within a clock

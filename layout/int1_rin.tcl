@@ -2,7 +2,7 @@
 
 # Sizes
 set cell int1_rin
-set segment_length 69
+set segment_length 65
 set segment_width 1.41
 set segments 4
 set dummies 1
