@@ -39,7 +39,7 @@ crossings: extract
 # Draw the first integrator's leaves in Magic into build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
 	@echo "== magic $<"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
