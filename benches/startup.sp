@@ -51,6 +51,8 @@ meas tran cm1_final avg cm1 from=2.45u to=2.95u
 meas tran cm2_final avg cm2 from=2.45u to=2.95u
 
 * Sample each strobe and keep the last one out of each settled window
+* The strobe's own edge kicks VR by up to 2 mV for about 2 ns, so the plateau is read
+* 2 ns before it, where the dac bench also finds it undisturbed.
 * OTA1's differential output stays within about 0.15 V at zero input once the loop
 * runs, so 0.25 V marks an integrator that has not yet left its rail.
 let plateau_last = ramp_90
@@ -61,8 +63,9 @@ let index = 0
 while index < 94
   let moment = 0.75*31.25e-9 + strobe_delay + index*31.25e-9
   let sample = floor(moment/0.125e-9)
-  let high = abs(vr[sample] - vref_pin[sample])
-  let low = abs(vr[sample])
+  let before = sample - 16
+  let high = abs(vr[before] - vref_pin[before])
+  let low = abs(vr[before])
   let plateau = high
   if low < high
     let plateau = low

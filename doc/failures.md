@@ -171,3 +171,9 @@ tt. Each step now runs from just before one rejoin to just before the next, so i
 A figure taken only across the plateau, from just before the release to just after the rejoin, was tried and
 dropped. It read 1.05% because it caught the switches' release charge, which the rejoin takes back later in the
 same plateau.
+
+**The start-up bench read 2.00 us at ff_hot once R_in was 6% shorter.** Its plateau window sampled VR at the
+strobe's own edge, which kicks VR by up to 2 mV for about 2 ns. At ff_hot the low plateau read 0.95 mV 1 ns
+before the strobe and 2.5 to 2.9 mV at it, so samples late in the run fell just outside the 0.25% window,
+on a plateau that had long settled. The window now reads VR 2 ns before each strobe, as the dac bench does,
+and the same run settles in 0.10 us.
