@@ -93,31 +93,6 @@ proc mos {instance device polarity w l nf x y link_side a_x b_x {strap_even 1}} 
         ring_x $ring_x ring_y $ring_y first $first pitch $pitch]
 }
 
-# Tie a guard ring side to metal 1
-proc ring_side {x y geometry side} {
-    set ring_x [dict get $geometry ring_x]
-    set ring_y [dict get $geometry ring_y]
-    set outer_x [expr {$ring_x + 0.17}]
-    set outer_y [expr {$ring_y + 0.17}]
-    switch $side {
-        top {
-            rect mcon [expr {$x - $ring_x}] [expr {$y + $ring_y}] [expr {$x + $ring_x}] [expr {$y + $outer_y}]
-            rect m1 [expr {$x - $outer_x}] [expr {$y + $ring_y - 0.06}] [expr {$x + $outer_x}] [expr {$y + $outer_y + 0.06}]
-            return [expr {$y + $ring_y + 0.085}]
-        }
-        bottom {
-            rect mcon [expr {$x - $ring_x}] [expr {$y - $outer_y}] [expr {$x + $ring_x}] [expr {$y - $ring_y}]
-            rect m1 [expr {$x - $outer_x}] [expr {$y - $outer_y - 0.06}] [expr {$x + $outer_x}] [expr {$y - $ring_y + 0.06}]
-            return [expr {$y - $ring_y - 0.085}]
-        }
-        right {
-            rect mcon [expr {$x + $ring_x}] [expr {$y - $ring_y}] [expr {$x + $outer_x}] [expr {$y + $ring_y}]
-            rect m1 [expr {$x + $ring_x - 0.06}] [expr {$y - $outer_y}] [expr {$x + $outer_x + 0.06}] [expr {$y + $outer_y}]
-            return [expr {$x + $ring_x + 0.085}]
-        }
-    }
-}
-
 cellname create $cell
 load $cell
 snap internal
