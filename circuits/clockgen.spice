@@ -46,8 +46,8 @@ xlate lateb VSS VSS VDD VDD late sky130_fd_sc_hd__inv_1
 xwindow strobeb late VSS VSS VDD VDD window sky130_fd_sc_hd__nor2_1
 
 * Break before make
-* P and N open with the window but close only two inverters after it, and EQ
-* needs both off, so the equaliser never joins the two virtual grounds.
+* P and N fall as the window opens but rise only two inverters after it closes,
+* and EQ needs both low, so the equaliser never joins the two virtual grounds.
 xholdb window VSS VSS VDD VDD holdb sky130_fd_sc_hd__inv_1
 xhold holdb VSS VSS VDD VDD hold sky130_fd_sc_hd__inv_1
 xconnect window hold VSS VSS VDD VDD connect sky130_fd_sc_hd__nor2_1
@@ -106,6 +106,6 @@ cwire_bs BS VSS 5f
 * Slow inverter
 * Long channels make a delay that tracks the logic's speed with few devices.
 .subckt delay_stage A VGND VNB VPB VPWR Y
-xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.6 ns into the next stage at tt
+xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 ns into the next stage at tt
 xp Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
 .ends delay_stage
