@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator check pending blocks crossings layout extract plots clean
+.PHONY: all modulator check pending blocks crossings drive-shapes layout extract plots clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -36,6 +36,15 @@ check: extract
 crossings: extract
 	-signoff sim benches/blocks.toml modulator --corner $(subst $(space),$(comma),$(filter-out tt ss_cold ff_hot,$(BLOCK_CORNERS))) --samples 0 -j $(JOBS) --out build/crossings/corners
 	-signoff sim benches/blocks.toml modulator --corner tt --samples 3 -j $(JOBS) --out build/crossings/seeds
+
+# Record the cosine and the steering at each corner and reduce them to the linearity bench's sources
+drive-shapes: extract
+	signoff sim benches/blocks.toml drive_record --corner tt,ss_cold,ff_hot -j 3 --out build/drive
+	@mkdir -p build/drive_shapes
+	@for corner in tt ss_cold ff_hot; do \
+	  python3 tools/drive_shapes.py $$corner build/drive/spec/drive_record/$$corner/waves.txt >build/drive_shapes/$$corner.spice || exit 1; \
+	  echo "wrote build/drive_shapes/$$corner.spice"; \
+	done
 
 # Draw the first integrator's leaves in Magic into build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)

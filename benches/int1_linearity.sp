@@ -3,9 +3,12 @@ macsig first integrator linearity over its output range
 .include circuits/int1_core.spice
 
 * Measured cosine and steering of each locked corner
-* VR, VRB, P, PB, EQ, EQB and STROBE were recorded at their nets in the dac bench,
-* with cosine_ref and clockgen as committed in cd5ad28, over one cosine period from
-* 10 ns before the steering moves. Record them again when either block changes.
+* The PWL sources below are generated. `make drive-shapes` records VR, VRB, P, PB, N,
+* NB, EQ, EQB and STROBE at their nets (benches/drive_record.sp) over one cosine period
+* from 10 ns before a strobe, and tools/drive_shapes.py reduces them to these sources.
+* They were recorded with cosine_ref and clockgen as committed in cd5ad28, before the
+* nf-finger filter drivers, which moved the cosine's lag by less than 0.06 ns. Record
+* them again when either block changes.
 * The set is picked by the kit's resistor corner through rp1, so a crossing runs
 * with the cosine of its resistor corner. y_reach is the largest first integrator
 * output, either sign, over 64 clocks of a whole-modulator run at +0.5 FS.
