@@ -166,10 +166,9 @@ drawing, so the core was drawn once.
        ss_cold, ff_hot).
      - Serious
      - C_int1 is 20 units a side with R_2 at a quarter, which keeps the loop coefficients and swings the
-       first integrator a quarter as far. At ff_hot, +0.5 FS still reaches 0.53 V, where the loaded gain
-       of 73 compresses, so the static departure misses there. A resistive common-mode sense was tried
-       and not kept.
-     - ``int1_charge_spread`` and ``int1_static_departure`` (``int1_linearity``). The ff_hot departure is
+       first integrator a quarter as far. At ff_hot, +0.5 FS still reaches 0.55 V, where the loaded gain
+       of 73 compresses, so both rows miss there. A resistive common-mode sense was tried and not kept.
+     - ``int1_charge_spread`` and ``int1_static_departure`` (``int1_linearity``). Both ff_hot figures are
        listed in ``signoff/pending``.
    * - V3
      - OTA1's offset moved C_dac1 times the offset only when a bit repeated (S1), 0.26% of the DAC step at

@@ -63,7 +63,7 @@ int1_array.gds, and nothing that it writes is committed. doc/int1_core_layout.pn
 
 | Leaf | Script | Area | Matching |
 |---|---|---|---|
-| int1_rin | layout/int1_rin.tcl | 3,922 um2 | The 16 resistor segments interdigitated in one row (p n tp tn tn tp n p), a shorted dummy at each end, inside a VSS guard ring |
+| int1_rin | layout/int1_rin.tcl | 3,925 um2 | The 16 resistor segments interdigitated in one row (p n tp tn tn tp n p), a shorted dummy at each end, inside a VSS guard ring |
 | int1_ota | layout/int1_ota.tcl | 8,677 um2 | Input pair as four units a side in A B B A B A A B, P and N halves mirrored about the centre line, each mirror beside its reference |
 | int1_array | layout/int1_array.tcl | 19,442 um2 | 42 units on a 7 x 6 grid, both C_int1 halves centred exactly on the array centre and DAC1's units symmetric about it, a ring of 30 dummy units tied to VSS, a mirrored switch block and shielded top-plate buses |
 
@@ -94,8 +94,8 @@ not exist yet. Each bench can be repeated alone with `signoff sim signoff/macsig
 | dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.37 to +0.44% (mean 0.03%) | | | dac |
 | dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.40 to +0.19% (mean -0.10%), missed | | | dac |
 | int1_offset_sigma, 30 seeds | 2 mV at most | 1.22 mV | | | int1_offset |
-| int1_charge_spread (the project's own) | 0.05% at most | 0.010% | 0.013% | 0.009% | int1_linearity |
-| int1_static_departure (the project's own) | 60 uV at most | 29 uV | 12 uV | 704 uV, missed | int1_linearity |
+| int1_charge_spread (the project's own) | 0.05% at most | 0.009% | 0.008% | 0.066%, missed | int1_linearity |
+| int1_static_departure (the project's own) | 60 uV at most | 22 uV | 16 uV | 857 uV, missed | int1_linearity |
 | int1_dm_pm | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 | int1_cm_pm | 50 deg at least | 84.8 | 89.9 | 84.9 | int1_loop |
 | int2_dm_pm | 50 deg at least | 66.8 | 69.5 | 64.5 | int2_loop |
@@ -105,8 +105,8 @@ not exist yet. Each bench can be repeated alone with `signoff sim signoff/macsig
 | core_dm_pm (signoff/core.toml), OTA1's loop on the extracted leaves | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 | model_sndr, model_agreement, the logic and flow rows | | not built | | | model, logic |
 
-The two missed rows are listed in signoff/pending with their attempts. At ff_hot the full scale is smallest, so
-+0.5 FS takes the first integrator to 0.53 V differential, where OTA1's loaded gain of 73 compresses. The
+The three missed rows are listed in signoff/pending with their attempts. At ff_hot the full scale is smallest,
+so +0.5 FS takes the first integrator to 0.55 V differential, where OTA1's loaded gain of 73 compresses. The
 repeat row reads one step's charge to about 0.1% only (the same tt run reads -0.30, +0.02 and +0.01% over 24,
 32 and 40 clocks), so its spread over the seeds is mostly the bench's.
 
@@ -127,7 +127,7 @@ two counts of margin to their window. The same run printed these figures:
 | Release after the plateau's start, and rejoin before its end | 9.0, 9.0 ns | 9.8, 5.5 ns | 8.6, 10.0 ns | dac |
 | Half-period charge mismatch without mismatch draws | -0.17% | 0.03% | 0.18% | dac |
 | First integrator output, differential, at +0.25 FS | -0.15 to 0.24 V | -0.11 to 0.21 V | -0.30 to 0.30 V | modulator |
-| First integrator output reached at +0.5 FS, 64 clocks | -0.24 to 0.27 V | -0.24 to 0.23 V | -0.18 to 0.53 V | a copy of modulator at +0.5 FS |
+| First integrator output reached at +0.5 FS, 64 clocks | -0.19 to 0.29 V | -0.21 to 0.24 V | -0.15 to 0.55 V | a copy of modulator at +0.5 FS |
 
 ## Crossings and seeds
 

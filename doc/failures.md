@@ -92,9 +92,10 @@ about 0.1 V per side, so at ff_hot the output common mode rises by 0.18 V at 0.3
 output pushes its cascode into triode. On schematics, four times C_int1 with a quarter of R_2
 gave 0.019% and 31 uV at tt and 0.017% and 12 uV at ss_cold, but 0.108% and 105 uV at ff_hot. Adding a
 resistive common-mode sense to that reaches only 0.069% and 102 uV at ff_hot. C_int1 is now 20 units a side with R_2 at a quarter, so y1 swings a quarter as far
-for the same loop coefficients. On the extracted leaves the spread is then 0.009%, 0.009% and 0.016% and the
-departure 29, 11 and 702 uV at tt, ss_cold and ff_hot. At ff_hot the full scale is smallest, so +0.5 FS still
-takes y1 to 0.53 V, where the loaded gain of 73 compresses. That departure is listed as open.
+for the same loop coefficients. On the extracted leaves, with the cosine and steering recorded from the present
+blocks, the spread is then 0.009%, 0.008% and 0.066% and the departure 22, 16 and 857 uV at tt, ss_cold and
+ff_hot. At ff_hot the full scale is smallest, so +0.5 FS still takes y1 to 0.55 V, where the loaded gain of 73
+compresses. Both ff_hot figures are listed as open.
 
 **The DAC bench's half-period mismatch is mostly this level dependence.** At tt, ss_cold and ff_hot the dac
 bench reads 0.17%, 0.17% and 0.71% on schematics. Its pattern does not take equal numbers of outward and inward
