@@ -76,7 +76,7 @@ first integrator extracted and the other blocks as schematics with estimated wir
 
 ## Results
 
-The rows below are the figures of `signoff run signoff/macsig.toml` in the CI run of commit 1dd0bdf on a
+The rows below are the figures of `signoff run signoff/macsig.toml` in the CI run of commit 7ece4b6 on a
 clean clone (`.ci/run` with an empty HOME). Its verdicts were SIGNOFF OPEN for signoff/macsig.toml, with every
 failure on the pending list, and SIGNOFF PASS for signoff/core.toml. Every bench simulates the first
 integrator's three leaves extracted from their layout (parasitic capacitance, fingers merged) and the other
@@ -154,23 +154,23 @@ the nominal run at each corner, which shows none.
 
 ## CPU time
 
-The CI run above took 95 CPU-minutes (94.5 user and 0.7 system, from the `times` line at the end of its log)
-and 22 minutes of wall time on 8 cores, while four other simulations ran beside it for 15 of those minutes. The split below shares
-the CPU time out by each bench's run times in that run. The plan's figures are beside it.
+The CI run above took 90 CPU-minutes (89.4 user and 0.6 system, from the `times` line at the end of its log)
+and 16 minutes of wall time on 8 cores, with nothing else running. Each bench's CPU minutes below are the sums of
+its runs' times in that run, one ngspice a core. The plan's figures are beside them.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| dac | 3 + 30 | 39 | 17 |
-| modulator | 3 | 34 | 40 |
-| startup | 3 | 10 | 6 |
-| testmode | 1 | 4 | 6 |
+| dac | 3 + 30 | 35 | 17 |
+| modulator | 3 | 33 | 40 |
+| startup | 3 | 9 | 6 |
+| testmode | 1 | 6 | 6 |
 | int1_linearity | 3 | 3 | |
-| cosine_loop | 3 | 1.5 | 2 |
-| int1_offset | 30 | 0.6 | 3 |
-| int1_loop, int2_loop | 6 | 0.3 | 2 |
-| Planted faults, layout, extraction, DRC, LVS, core loop, tests | | 3 | 55 |
+| cosine_loop | 3 | 1.3 | 2 |
+| int1_offset | 30 | 0.5 | 3 |
+| int1_loop, int2_loop | 6 | 0.2 | 2 |
+| Planted faults, layout, extraction, DRC, LVS, core loop, tests | | 2 | 55 |
 | model, logic, flow | | not built | 21 |
-| Total | | 95 | 145 |
+| Total | | 90 | 145 |
 
 The whole-modulator benches use KLU with device bypass and start from a set state with 8 clocks of settling,
 and the cosine filters are driven by nf-finger inverters. Those cut the CPU per clock by about 40%
@@ -188,7 +188,7 @@ reason.
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole modulator at the typical corner and prints its ones density |
-| `make check` | Draws and extracts the core, runs the tests of the project's own tools (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending (the CI test command, about 22 minutes on 8 cores) |
+| `make check` | Draws and extracts the core, runs the tests of the project's own tools (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending (the CI test command, about 16 minutes on 8 cores) |
 | `make layout`, `make extract` | Draws the three leaves into build/layout, and extracts them and merges their fingers into build/merged |
 | `make blocks` | Runs the block benches of benches/blocks.toml at the corners and the crossings |
 | `make crossings` | Runs the whole modulator at the four crossings and at tt with three mismatch seeds |
