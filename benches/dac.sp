@@ -93,6 +93,7 @@ let first = 14
 let measured = 8
 let joined_level = vdd_end/2
 let before_rejoin = vector(measured + 2)
+let valid = 1
 let index = 0
 while index < measured + 2
   let here = floor((0.75*31.25e-9 + strobe_delay + (first - 1 + index)*31.25e-9)/0.125e-9)
@@ -106,6 +107,7 @@ while index < measured + 2
   end
   if found_rejoin = 0
     echo "error: the arrays were not joined again after a strobe"
+    let valid = 0
   end
   let before_rejoin[index] = found_rejoin - 4
   let index = index + 1
@@ -162,9 +164,17 @@ while bin < 4
   end
   let bin = bin + 1
 end
+if changed_count[0] = 0 | changed_count[1] = 0 | changed_count[2] = 0 | changed_count[3] = 0
+  echo "error: the pattern gave no changed bit of some sign and direction"
+  let valid = 0
+end
 if pairs = 0
   echo "error: the pattern gave no repeated and changed bits of one sign and direction"
-else
+  let valid = 0
+end
+
+* Print the charge figures only from a complete sort, so a broken run gives none
+if valid = 1
   let repeat_charge_pct = 100*repeat_sum/pairs/(2*unit_ratio*vref_value)
   print pairs repeat_charge_pct
 end
@@ -215,19 +225,23 @@ while index < measured
     end
   else
     echo "error: no release and rejoin of the arrays found at a strobe"
-    let after_start_ns = -1
+    let valid = 0
   end
   let index = index + 1
 end
 let steer_after_plateau_start_ns = after_start_ns
 let steer_before_plateau_end_ns = before_end_ns
-print steer_after_plateau_start_ns steer_before_plateau_end_ns
+if valid = 1
+  print steer_after_plateau_start_ns steer_before_plateau_end_ns
+end
 
 * Coefficient from the differential step 2 Q / C_int1, against the unit ratio C_dac1/C_int1
-let coefficient = (charge_rising + charge_falling)/2/2/vref_value
-let coefficient_error_pct = 100*(coefficient/unit_ratio - 1)
-let half_period_mismatch_pct = 200*(charge_rising - charge_falling)/(charge_rising + charge_falling)
-print coefficient coefficient_error_pct half_period_mismatch_pct
+if valid = 1
+  let coefficient = (charge_rising + charge_falling)/2/2/vref_value
+  let coefficient_error_pct = 100*(coefficient/unit_ratio - 1)
+  let half_period_mismatch_pct = 200*(charge_rising - charge_falling)/(charge_rising + charge_falling)
+  print coefficient coefficient_error_pct half_period_mismatch_pct
+end
 .endc
 
 .end

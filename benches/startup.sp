@@ -53,8 +53,8 @@ meas tran cm2_final avg cm2 from=2.45u to=2.95u
 * Sample each strobe and keep the last one out of each settled window
 * The strobe's own edge kicks VR by up to 2 mV for about 2 ns, so the plateau is read
 * 2 ns before it, where the dac bench also finds it undisturbed.
-* OTA1's differential output stays within about 0.15 V at zero input once the loop
-* runs, so 0.25 V marks an integrator that has not yet left its rail.
+* OTA1's differential output stays within 0.20 V at zero input once settled, at every
+* corner, so 0.25 V marks an integrator that has not yet left its rail.
 let plateau_last = ramp_90
 let cm1_last = ramp_90
 let cm2_last = ramp_90
