@@ -156,7 +156,9 @@ the nominal run at each corner, which shows none.
 
 The CI run above took 90 CPU-minutes (89.4 user and 0.6 system, from the `times` line at the end of its log)
 and 16 minutes of wall time on 8 cores, with nothing else running. Each bench's CPU minutes below are the sums of
-its runs' times in that run, one ngspice a core. The plan's figures are beside them.
+its runs' times in that run, one ngspice a core. The plan's figures are beside them. A last CI run of commit
+b3e3977, which only makes the dac bench give no figures from an incomplete sort, printed the same figures and
+verdicts in 86 CPU-minutes (85.4 user and 0.6 system) and 16 minutes of wall time.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
