@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr clean
+.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -32,6 +32,12 @@ transistor-sndr: extract
 	signoff sim signoff/macsig.toml model --corner tt --out build/long/model
 	/usr/bin/python3 tools/transistor_sndr.py build/long/n$(LONG_CLOCKS)/spec/modulator_sine/tt_clocks_$(LONG_CLOCKS).0/bits.txt \
 	  build/long/model/spec/model/tt --out build/long/compare
+
+# Record the whole modulator's loop nodes for 1024 clocks at tt and fit the first integrator's
+# update from clock to clock (outside CI, about 45 CPU-minutes)
+loop-fit: extract
+	signoff sim benches/blocks.toml modulator_loop --corner tt --out build/loop/run
+	/usr/bin/python3 tools/loop_fit.py build/loop/run/spec/modulator_loop/tt/waves.txt
 
 # Sweep the model at the typical corner's block parameters, then plot the sweeps
 # The plots need matplotlib for /usr/bin/python3 (Debian's python3-matplotlib).

@@ -32,7 +32,7 @@ xdut vdd 0 vref ibias clk inp inn test bs macsig
 .tran 0.125n {settle + (count + 1)*ts} 0 1n
 
 .control
-save v(bs) v(vdd) v(vref) i(vdd) i(vref) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.strobe) v(xdut.q)
+save v(bs) v(vdd) v(vref) i(vdd) i(vref) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.strobe) v(xdut.q) v(xdut.eq)
 run
 
 * Resample on the 0.125 ns grid for indexing
@@ -42,7 +42,9 @@ let y2 = v(xdut.y2p) - v(xdut.y2n)
 let bitstream = v(bs)
 let strobe_wave = v(xdut.strobe)
 let decision = v(xdut.q)
-linearize supply_power y1 y2 bitstream strobe_wave decision
+let equalise = v(xdut.eq)
+let supply_wave = v(vdd)
+linearize supply_power y1 y2 bitstream strobe_wave decision equalise supply_wave
 
 * Power from VDD and VREF over the counted clocks
 let start = 8*31.25e-9
@@ -56,6 +58,30 @@ meas tran y1_max max y1 from=$&start to=$&stop
 meas tran y1_min min y1 from=$&start to=$&stop
 meas tran y2_max max y2 from=$&start to=$&stop
 meas tran y2_min min y2 from=$&start to=$&stop
+
+* Lowest peak of the equaliser over the counted clocks, of VDD
+* A runt EQ leaves the DAC's top plates apart, and they then carry the virtual-ground
+* difference across each toggled bit.
+meas tran supply_level avg supply_wave from=$&start to=$&stop
+let equalise_samples = length(equalise)
+let clock_samples = 250
+let eq_index = 0
+let eq_peak_min = 2*supply_level
+while eq_index < 256
+  let eq_first = floor((start + eq_index*31.25e-9)/0.125e-9)
+  if eq_first + clock_samples < equalise_samples
+    let eq_window = equalise[eq_first, eq_first + clock_samples]
+    let eq_peak = vecmax(eq_window)
+  else
+    let eq_peak = 0
+  end
+  if eq_peak < eq_peak_min
+    let eq_peak_min = eq_peak
+  end
+  let eq_index = eq_index + 1
+end
+let eq_peak_min_pct = 100*eq_peak_min/supply_level
+print eq_peak_min_pct
 
 * Count 256 clocks from the first sampled clock
 let count_start = start

@@ -39,9 +39,17 @@ xsplit steerlateb VSS VSS VDD VDD steerlate sky130_fd_sc_hd__inv_1
 * The window opens at the strobe and closes once the decision and the retimed
 * phase have settled, so a glitch of the steering while the bit is decided
 * reaches no DAC array. Its length follows the transistors, like the decision.
+* Five slow stages, about 5 ns at tt: P and N take 1.5 ns to fall under both
+* arrays' gates, and EQ must then reach the rail before the window closes. With
+* three stages EQ peaked at 1.2 V in the whole modulator, the top plates kept
+* C_dac times the virtual-ground difference across every toggled bit, and the
+* SNDR lost about 5 dB. The make still comes 3 ns or more before VR leaves its
+* plateau at the three corners and the four crossings (6.6 ns at tt, dac bench).
 xlate1 STROBE VSS VSS VDD VDD late1 delay_stage
 xlate2 late1 VSS VSS VDD VDD late2 delay_stage
-xlate3 late2 VSS VSS VDD VDD lateb delay_stage
+xlate3 late2 VSS VSS VDD VDD late3 delay_stage
+xlate4 late3 VSS VSS VDD VDD late4 delay_stage
+xlate5 late4 VSS VSS VDD VDD lateb delay_stage
 xlate lateb VSS VSS VDD VDD late sky130_fd_sc_hd__inv_1
 xwindow strobeb late VSS VSS VDD VDD window sky130_fd_sc_hd__nor2_1
 
@@ -56,8 +64,8 @@ xpdriver PB VSS VSS VDD VDD P sky130_fd_sc_hd__clkinv_2
 xnbgate steerlateb connect VSS VSS VDD VDD NB sky130_fd_sc_hd__nand2_2
 xndriver NB VSS VSS VDD VDD N sky130_fd_sc_hd__clkinv_2
 xwindowb window VSS VSS VDD VDD windowb sky130_fd_sc_hd__inv_1
-xeqgate windowb P N VSS VSS VDD VDD EQ sky130_fd_sc_hd__nor3_1
-xeqdriver EQ VSS VSS VDD VDD EQB sky130_fd_sc_hd__inv_1
+xeqgate windowb P N VSS VSS VDD VDD EQ sky130_fd_sc_hd__nor3_2 $ drive 2: its three series PMOS bring both arrays' EQ gates to the rail within the window
+xeqdriver EQ VSS VSS VDD VDD EQB sky130_fd_sc_hd__inv_2 $ drive 2, so EQB falls with EQ
 
 * Bit capture and BS register
 xstrobeinv STROBE VSS VSS VDD VDD strobeb sky130_fd_sc_hd__clkinv_1

@@ -11,6 +11,7 @@ import sndr  # noqa: E402
 from model_bench import BenchError, Model  # noqa: E402
 
 SETTLE_CLOCKS = 8
+SPREAD_RUNS = 101
 
 
 def model_args(folder):
@@ -52,6 +53,14 @@ def main():
             print(f"running {name}", file=sys.stderr)
             bits = run_model(model, name, arguments, clocks)
             results[name] = sndr.measure(bits)
+
+        # One short record's SNDR scatters with the loop's exact trajectory, so the quiet model
+        # also runs with small DC offsets, evenly spread over +-2 mV, to show that scatter.
+        spread = []
+        for index in range(SPREAD_RUNS):
+            offset = -2e-3 + 4e-3 * index / (SPREAD_RUNS - 1)
+            bits = run_model(model, "model_spread", quiet + [f"+in_dc={offset:.6e}"], clocks)
+            spread.append(sndr.measure(bits)["sndr_db"])
     except (sndr.SndrError, BenchError) as error:
         print(f"transistor_sndr: {error}", file=sys.stderr)
         return 1
@@ -61,6 +70,9 @@ def main():
         print(f"{name}_tone_dbfs = {result['tone_dbfs']:.2f}")
         print(f"{name}_noise_uv_rms = {1e6 * result['noise_rms']:.1f}")
     print(f"band_bins = {results['transistor']['band_bins']}")
+    print(f"model_quiet_offsets_min_db = {min(spread):.2f}")
+    print(f"model_quiet_offsets_median_db = {sorted(spread)[len(spread) // 2]:.2f}")
+    print(f"model_quiet_offsets_max_db = {max(spread):.2f}")
     print(f"gap_db = {results['model_quiet']['sndr_db'] - results['transistor']['sndr_db']:.2f}")
     return 0
 

@@ -30,6 +30,20 @@ through four gates and the 100 fF steering lines. A steering move ahead of the r
 charge again. The XOR output now passes one long-channel stage before the gates, which holds it back by about
 1 ns, and the clock generator bench counts any move of P or N outside the window (none at the three corners).
 
+**The equaliser pulse was a runt in the whole modulator, and the SNDR lost about 5 dB.** The transistor
+modulator read 62.0 dB over 4096 clocks at -6 dBFS where the model read 69.4 dB. A fit of the first
+integrator's update from clock to clock in a record of the loop's nodes (tools/loop_fit.py) left an error of
+1900 ppm of a DAC step a clock, and one term took it to 110 ppm: the product of this bit, the last bit and
+OTA1's virtual-ground difference, with 2.9 C_dac of charge between a toggled and a repeated bit. That
+difference follows the input (8 mV a volt, OTA1 carrying the input current) and y1 (12 mV a volt), so the
+clock's input charge went 0.7% up or down with the bit history, which is distortion and a raised floor. EQ is
+NOR(window, P, N): it rose only once P and N had fallen under both arrays' gates, 1.5 ns into a window of
+three slow stages, and its NOR3 of drive 1 took it to 1.2 V before the window closed, so the top plates were
+never joined. No block bench showed it, because the recorded drives of the linearity bench came from
+benches/drive_record.sp, where int2's array is absent and P and N fall sooner. The window now has five
+stages and EQ a NOR3 of drive 2, EQ reaches the rail, and the modulator bench prints EQ's lowest peak
+(row equaliser_swing).
+
 ## Cosine reference
 
 **The output stage's quiescent current ran from 0.9 uA to 180 uA over the corners.** The first output stage
