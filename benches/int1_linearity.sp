@@ -314,7 +314,7 @@ Cw_y2n y2n 0 10f
 .ic v(y1p)={vdd/2 + y1_start/2} v(y1n)={vdd/2 - y1_start/2}
 .ic v(y2p)={vdd/2 + y2_start/2} v(y2n)={vdd/2 - y2_start/2}
 
-.tran 0.125n 81n 0 1n
+.tran 0.125n 85n 0 1n
 
 .control
 save v(vdd) v(y1p) v(y1n) v(p) v(n) v(xint1.xcore.vgp) v(xint1.xcore.vgn) v(y2p) v(y2n)
@@ -331,7 +331,7 @@ let segment_index = 0
 while segment_index < segments
   alterparam segment = $&segment_index
   reset
-  tran 0.125n 81n 0 1n
+  tran 0.125n 85n 0 1n
   let y1 = v(y1p) - v(y1n)
   let error = v(xint1.xcore.vgp) - v(xint1.xcore.vgn)
   let joined = v(p) + v(n)
