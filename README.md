@@ -114,7 +114,7 @@ hold slack of each corner (bench `flow`). doc/testmode_layout.png shows the rout
 
 ## Results
 
-The rows below are the figures of `signoff run signoff/macsig.toml` in the CI run of commit 9218e21 on a
+The rows below are the figures of `signoff run signoff/macsig.toml` in the CI run of commit a0f4328 on a
 clean clone (`.ci/run` with an empty HOME, exit 0). Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
 with every failure on the pending list, and SIGNOFF PASS for signoff/core.toml. Every transistor bench
 simulates the first integrator's three leaves extracted from their layout (parasitic capacitance, fingers
@@ -125,21 +125,22 @@ figures with the model's parameters and sweeps.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| density_typ, ones density at +0.25 FS, 256 clocks | 0.610 to 0.640 | 0.621 (159 ones) | | | modulator |
-| density, the same at every corner | 0.585 to 0.665 | 0.621 | 0.598 (153) | 0.656 (168) | modulator |
-| model_agreement, model minus transistor density | -0.02 to +0.02 | 0 | 0 | -0.004 (one count) | modulator |
-| power, VDD and VREF | 7.5 mW at most | 3.04 mW | 2.84 mW | 3.18 mW | modulator |
-| wrong_decisions (the project's own), strobes beyond 2 mV | 0 | 0 of 254 | 0 of 256 | 0 of 255 | modulator |
-| startup, 90% of VDD to settled | 2.0 us at most | 0.19 us | 0.45 us | 0.10 us | startup |
-| model_sndr, -6 dBFS, 40 ps rms jitter | 66 dB at least | 67.8 dB | 68.6 dB | 67.9 dB | model |
-| model_sndr_no_jitter (stretch) | 72 dB at least | 68.1 dB | 68.5 dB | 66.6 dB | model |
-| model_nrz_gap (stretch), CBSS minus NRZ at 40 ps | | 5.2 dB | 6.2 dB | 5.4 dB | model |
-| dac_coefficient, error from nominal | -3 to +3% | -1.83% | -1.72% | -2.33% | dac |
-| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.39 to +0.41% (mean 0.01%) | | | dac |
-| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.33 to +0.16% (mean -0.08%), missed | | | dac |
+| density_typ, ones density at +0.25 FS, 256 clocks | 0.610 to 0.640 | 0.617 (158 ones) | | | modulator |
+| density, the same at every corner | 0.585 to 0.665 | 0.617 | 0.598 (153) | 0.652 (167) | modulator |
+| model_agreement, model minus transistor density | -0.02 to +0.02 | +0.004 (one count) | 0 | 0 | modulator |
+| power, VDD and VREF | 7.5 mW at most | 3.05 mW | 2.85 mW | 3.19 mW | modulator |
+| wrong_decisions (the project's own), strobes beyond 2 mV | 0 | 0 of 254 | 0 of 253 | 0 of 255 | modulator |
+| equaliser_swing (the project's own), lowest EQ peak of VDD | 90% at least | 99.99% | 99.94% | 100.00% | modulator |
+| startup, 90% of VDD to settled | 2.0 us at most | 0.22 us | 0.45 us | 0.10 us | startup |
+| model_sndr, -6 dBFS, 40 ps rms jitter | 66 dB at least | 69.6 dB | 67.6 dB | 67.5 dB | model |
+| model_sndr_no_jitter (stretch) | 72 dB at least | 70.1 dB | 67.1 dB | 67.5 dB | model |
+| model_nrz_gap (stretch), CBSS minus NRZ at 40 ps | | 7.4 dB | 5.3 dB | 5.5 dB | model |
+| dac_coefficient, error from nominal | -3 to +3% | -1.91% | -1.74% | -2.35% | dac |
+| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.35 to +0.41% (mean 0.03%) | | | dac |
+| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.34 to +0.22% (mean -0.06%), missed | | | dac |
 | int1_offset_sigma, 30 seeds | 2 mV at most | 1.22 mV | | | int1_offset |
-| int1_charge_spread (the project's own) | 0.05% at most | 0.009% | 0.008% | 0.066%, missed | int1_linearity |
-| int1_static_departure (the project's own) | 60 uV at most | 22 uV | 16 uV | 857 uV, missed | int1_linearity |
+| int1_charge_spread (the project's own) | 0.05% at most | 0.011% | 0.010% | 0.025% | int1_linearity |
+| int1_static_departure (the project's own) | 60 uV at most | 20 uV | 18 uV | 868 uV, missed | int1_linearity |
 | int1_dm_pm | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 | int1_cm_pm | 50 deg at least | 84.8 | 89.9 | 84.9 | int1_loop |
 | int2_dm_pm | 50 deg at least | 66.8 | 69.5 | 64.5 | int2_loop |
@@ -154,18 +155,20 @@ figures with the model's parameters and sweeps.
 | core_dm_pm (signoff/core.toml), OTA1's loop on the extracted leaves | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 
 The three planted faults of signoff/macsig.toml were caught in the same run: a tenth-length R_2 took
-model_sndr to 36.8 dB at tt, an exclusive upper window edge gave one testbench failure, and the buffer's missing
+model_sndr to 37.1 dB at tt, an exclusive upper window edge gave one testbench failure, and the buffer's missing
 compensation took buffer_pm to -26.6 deg. The layout fault of signoff/core.toml was caught by LVS.
 
-The three missed rows are listed in signoff/pending with their attempts. At ff_hot the full scale is smallest,
+The two missed rows are listed in signoff/pending with their attempts. At ff_hot the full scale is smallest,
 so +0.5 FS takes the first integrator to 0.55 V differential, where OTA1's loaded gain of 73 compresses. The
 repeat row reads one step's charge to about 0.1% only, so its spread over the seeds is mostly the bench's. The
+charge-spread row, missed at ff_hot before (0.066%), is met since the linearity bench's drives were recorded
+again on the mended clock generator, whose equaliser reaches the rail. The
 stretch row of 72 dB without jitter is missed at every corner, because the loop is quantization-limited near
 70 dB at -6 dBFS (design review M4).
 
 The schematic figures of the two rows that the specification sets on the schematic, from
 `signoff sim signoff/macsig.toml modulator int1_offset --schematic --corner tt` on an earlier commit with the
-same circuits, are density_typ 0.625 (160 ones) and int1_offset_sigma 1.00 mV. The extracted core reads 0.621
+same circuits, are density_typ 0.625 (160 ones) and int1_offset_sigma 1.00 mV. The extracted core reads 0.617
 and 1.22 mV.
 
 The density at ss_cold and ff_hot follows the product of R_in and C_dac1, so the full scale is 1.02 V at tt,
@@ -178,23 +181,24 @@ at least two counts of margin to their window. The same run printed these figure
 | Plateau half-width, smaller side | 9.2 ns | 7.7 ns | 9.7 ns | cosine_loop |
 | Plateau levels, high and low | 0.99936 V, 0.16 mV | 0.99946 V, 0.08 mV | 0.99928 V, 0.88 mV | cosine_loop |
 | Lag, CK rising to the VR mid-crossing | 7.4 ns | 8.3 ns | 6.8 ns | cosine_loop |
-| Release after the plateau's start, and rejoin before its end | 9.0, 9.0 ns | 9.8, 5.6 ns | 8.6, 10.4 ns | dac |
-| Half-period charge mismatch without mismatch draws | -0.12% | 0.05% | -0.07% | dac |
+| Release after the plateau's start, and rejoin before its end | 9.0, 6.6 ns | 9.8, 3.0 ns | 8.6, 8.4 ns | dac |
+| Half-period charge mismatch without mismatch draws | -0.03% | 0.11% | -0.05% | dac |
 | Model: R_in and OTA1 noise in the band, buffers' folded plateau noise | 24.0, 4.4 uV | 22.2, 4.0 uV | 25.6, 5.4 uV | model |
 | Model: OTA1 loaded gain, loop crossover | 79, 152 MHz | 95, 180 MHz | 64, 137 MHz | model |
 
 ## Transistors against the model
 
-`make transistor-sndr` ran the whole transistor modulator at tt on a -6 dBFS sine (0.5 V differential at
-78.125 kHz) for 4096 clocks outside CI (benches/modulator_sine.sp on commit 7174cd2, the same circuits as
-now, about 2.3 CPU-hours), and the model on the same input, length and typical parameters (model bench run of
-`make model-sweeps` on commit 9218e21) without its noise, jitter or offset, because an ngspice transient is
-noiseless. The transistors read 62.0 dB and the model 69.4 dB (32 bins in the band). The transistor figure
-shows quantization, distortion and timing, not thermal noise. The gap is more than 3 dB. A rerun of the first
-2048 clocks with a 0.25 ns step cap read 64.0 dB against 65.0 dB with 1 ns steps and 65.7 dB in the model, so
-the solver's step control is not its cause, and the transistor record's excess lies mostly in a third harmonic
-63.5 dB below the tone and a raised floor below 80 kHz. The cause is not found yet, and the gap stands in
-signoff/pending. doc/datasheet.md gives the records and what was ruled out.
+`make transistor-sndr` runs the whole transistor modulator at tt on a -6 dBFS sine (0.5 V differential at
+78.125 kHz) for 4096 clocks outside CI (benches/modulator_sine.sp, about 2.3 CPU-hours), and the model on the
+same input, length and typical parameters without its noise, jitter or offset, because an ngspice transient is
+noiseless. The transistor figure shows quantization, distortion and timing, not thermal noise. The first record
+(circuits of commit 7174cd2) read 62.0 dB against the model's 69.4 dB. `make loop-fit` records the loop's
+nodes (benches/modulator_loop.sp) and tools/loop_fit.py fits the first integrator's update from clock to
+clock; on those circuits it found an error that follows this bit, the last bit and OTA1's virtual-ground
+difference, because the equaliser pulse was a runt in the whole modulator. The clock generator was mended
+(doc/failures.md), and the same fit on the mended circuits finds no such term. A 4096-clock record on the
+mended circuits was started and had not finished when this was written, so its SNDR is not given here.
+doc/datasheet.md gives the first record, the fit and the runs.
 
 ## Crossings and seeds
 
@@ -221,14 +225,19 @@ the nominal run at each corner, which shows none.
 
 ## CPU time
 
-The CI run above took 96.6 CPU-minutes (95.3 user and 1.3 system, from the `times` line at the end of its log)
-and 19 minutes of wall time on 8 cores, while a long transient held one core. A last CI run of commit a91e5ef,
-which adds only a reorganised reset test, plot labels and documents, printed the same figures and verdicts in
-97.4 CPU-minutes (96.0 user and 1.4 system) and 19 minutes of wall time, with exit code 0. The table gives each bench's CPU
-minutes: the transistor benches as summed from their runs in the CI run of commit 7ece4b6, whose decks are the
-same except the dac bench's step cap (a dac run took 39 s both before and after it here), and the new benches
-from a timed `signoff sim` of each at tt on commit 9218e21, times its corners. The plan's figures are beside
-them.
+The CI run above (commit a0f4328, on a clean clone with an empty HOME, exit code 0) took 124.2 CPU-minutes
+(122.7 user and 1.5 system, from the `times` line at the end of its log) and 25 minutes of wall time on 8
+cores, while a long transient held one core. That is over the 120 CPU-minutes that CI is allowed. The last
+CI run before the clock generator's mend (commit a91e5ef) took 97.4 CPU-minutes under the same load. The mend's
+two more slow delay stages and the longer break add work to every run that carries the clock generator: a dac
+run at tt took 80.8 s of CPU against 70.7 s on the earlier circuits (both timed here with `signoff sim ...
+--samples 0`), and the modulator deck at tt took 739 s against 648 s when the two ran side by side. In the CI
+run's folders the whole-modulator, dac and model benches took about a third longer than in the run of
+a91e5ef, more than those 14% explain, and the rest was not traced. A cheaper timing for the equaliser (faster P and N drivers within the old window) is the next step;
+it is not built or measured. The table gives each bench's CPU minutes before the mend: the transistor benches
+as summed from their runs in the CI run of commit 7ece4b6, whose decks are the same except the dac bench's step
+cap (a dac run took 39 s both before and after it here), and the new benches from a timed `signoff sim` of
+each at tt on commit 9218e21, times its corners. The plan's figures are beside them.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|

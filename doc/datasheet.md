@@ -11,7 +11,7 @@ areas and estimated wire loads), or the extracted layout. All transistor benches
 integrator's three drawn leaves extracted (parasitic capacitance) and the other blocks as schematics. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R
 and C). Unless stated otherwise the figures come from `signoff run signoff/macsig.toml` in the CI run of
-commit 9218e21 on a clean clone, and each can be repeated with
+commit a0f4328 on a clean clone, and each can be repeated with
 `signoff sim signoff/macsig.toml BENCH --corner C`.
 
 ## Block diagram
@@ -54,10 +54,10 @@ and the density is that of the whole modulator at +0.25 V differential over 256 
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Full scale FS | 1.021 V | 1.262 V | 0.809 V | model bench, extracted core |
+| Full scale FS | 1.020 V | 1.261 V | 0.808 V | model bench, extracted core |
 | Gain against a 1.0 V full scale | -2.0% | -20.7% | +23.7% | the same |
-| Ones density at +0.25 V, transistors | 0.621 (159 of 256) | 0.598 (153) | 0.656 (168) | modulator, extracted core |
-| Ones density at +0.25 V, model | 0.621 | 0.598 | 0.652 (167) | modulator, model |
+| Ones density at +0.25 V, transistors | 0.617 (158 of 256) | 0.598 (153) | 0.652 (167) | modulator, extracted core |
+| Ones density at +0.25 V, model | 0.621 (159) | 0.598 | 0.652 | modulator, model |
 
 The usable input range is +-0.65 V differential, the smallest full scale less a margin for overload. A
 full-scale trim of R_in is not built, so a system that needs the absolute gain must calibrate it.
@@ -66,27 +66,28 @@ full-scale trim of R_in is not built, so a system that needs the absolute gain m
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| Ones density at +0.25 FS (density_typ, density) | 0.610 to 0.640 at tt, 0.585 to 0.665 | 0.621 | 0.598 | 0.656 | modulator, extracted core |
-| Model minus transistor density (model_agreement) | -0.02 to +0.02 | 0 | 0 | -0.004 (one count) | modulator, model and extracted core |
-| Power from VDD and VREF | 7.5 mW | 3.04 mW | 2.84 mW | 3.18 mW | modulator, extracted core |
-| Wrong comparator decisions (the project's own) | 0 | 0 of 254 | 0 of 256 | 0 of 255 | modulator, extracted core |
-| Start-up, 90% of VDD to settled | 2.0 us | 0.19 us | 0.45 us | 0.10 us | startup, extracted core |
-| Model SNDR, -6 dBFS, 40 ps rms jitter (model_sndr) | 66 dB | 67.8 dB | 68.6 dB | 67.9 dB | model |
-| Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 68.1 dB | 68.5 dB | 66.6 dB | model |
-| Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 5.2 dB | 6.2 dB | 5.4 dB | model |
-| DAC coefficient error | +-3% | -1.83% | -1.72% | -2.33% | dac, extracted core |
-| Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.39 to +0.41% | | | dac, extracted core |
-| Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.33 to +0.16%, missed | | | dac, extracted core |
+| Ones density at +0.25 FS (density_typ, density) | 0.610 to 0.640 at tt, 0.585 to 0.665 | 0.617 | 0.598 | 0.652 | modulator, extracted core |
+| Model minus transistor density (model_agreement) | -0.02 to +0.02 | +0.004 (one count) | 0 | 0 | modulator, model and extracted core |
+| Power from VDD and VREF | 7.5 mW | 3.05 mW | 2.85 mW | 3.19 mW | modulator, extracted core |
+| Wrong comparator decisions (the project's own) | 0 | 0 of 254 | 0 of 253 | 0 of 255 | modulator, extracted core |
+| Lowest peak of the equaliser gate EQ, of VDD (the project's own) | 90% | 99.99% | 99.94% | 100.00% | modulator, extracted core |
+| Start-up, 90% of VDD to settled | 2.0 us | 0.22 us | 0.45 us | 0.10 us | startup, extracted core |
+| Model SNDR, -6 dBFS, 40 ps rms jitter (model_sndr) | 66 dB | 69.6 dB | 67.6 dB | 67.5 dB | model |
+| Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 70.1 dB | 67.1 dB | 67.5 dB | model |
+| Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 7.4 dB | 5.3 dB | 5.5 dB | model |
+| DAC coefficient error | +-3% | -1.91% | -1.74% | -2.35% | dac, extracted core |
+| Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.35 to +0.41% | | | dac, extracted core |
+| Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.34 to +0.22%, missed | | | dac, extracted core |
 | OTA1 input offset sigma, 30 seeds | 2 mV | 1.22 mV | | | int1_offset, extracted core |
-| DAC1 charge spread over the output range (the project's own) | 0.05% | 0.009% | 0.008% | 0.066%, missed | int1_linearity, extracted core |
-| OTA1 static departure, input-referred (the project's own) | 60 uV | 22 uV | 16 uV | 857 uV, missed | int1_linearity, extracted core |
+| DAC1 charge spread over the output range (the project's own) | 0.05% | 0.011% | 0.010% | 0.025% | int1_linearity, extracted core |
+| OTA1 static departure, input-referred (the project's own) | 60 uV | 20 uV | 18 uV | 868 uV, missed | int1_linearity, extracted core |
 | OTA1 loop phase margin, differential and common mode | 50 deg | 73.2, 84.8 | 76.8, 89.9 | 71.7, 84.9 | int1_loop, extracted core |
 | OTA2 loop phase margin, differential and common mode | 50 deg | 66.8, 75.0 | 69.5, 83.5 | 64.5, 73.4 | int2_loop, schematic |
 | Cosine buffer phase margin, worst of the two | 50 deg | 66.3 | 76.7 | 54.5 | cosine_loop, schematic |
 | Ones density with TEST high, +FS driven (the project's own) | 0.48 to 0.52 | 0.500 | | | testmode, extracted core |
 
 The model's SNDR is quantization-limited near 70 dB at -6 dBFS, and the half-period mismatch m that the dac
-run reads at each corner (-0.12%, 0.05% and -0.07%) takes up to 2 dB of that (see the sweeps below). The
+run reads at each corner (-0.03%, 0.11% and -0.05%) takes up to 2 dB of that (see the sweeps below). The
 dac run caps its time step at 0.25 ns, because with 1 ns steps the same runs read m at -0.17% and +0.18% at
 tt and ff_hot, which the model turned into 66.2 and 65.9 dB. The model's three SNDR figures at one corner
 scatter by about 1 dB between sets of seeds, which is why the run without jitter can read lower than the
@@ -108,7 +109,8 @@ ngspice has no periodic noise analysis, so both are estimates from .noise.
 OTA1's static curve comes from a DC sweep of OTA1 under its integrating array and R_2 (int1_static), which
 costs seconds where the transient linearity bench costs a CPU-minute a corner. Over the output range that
 +0.5 FS reaches, its departure from a straight line is 3, 3 and 972 uV (tt, ss_cold, ff_hot, CI run of
-9218e21), against 22, 16 and 857 uV from the linearity bench, so both show the compression at ff_hot.
+9218e21), against 22, 16 and 857 uV from the linearity bench on the same circuits (20, 18 and 868 uV on the current
+clock generator's drives), so both show the compression at ff_hot.
 
 The model bench (tools/model_bench.py) makes these block runs at the corner, through the extracted core where
 it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 78.125 kHz for 16384 clocks
@@ -116,12 +118,12 @@ it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
-| k1, DAC1 step over VREF (C_dac1/C_int1) | 0.04908 | 0.04914 | 0.04884 | dac |
-| Half-period mismatch m | -0.117% | 0.046% | -0.066% | dac |
-| Step after a repeated bit | -0.26% | -0.06% | -0.29% | dac |
-| Plateau half-width, steering edge from its centre | 10.3, 0 ns | 9.2, 2.1 ns | 10.6, -0.9 ns | dac |
+| k1, DAC1 step over VREF (C_dac1/C_int1) | 0.04905 | 0.04913 | 0.04882 | dac |
+| Half-period mismatch m | -0.030% | 0.114% | -0.053% | dac |
+| Step after a repeated bit | -0.15% | -0.06% | -0.25% | dac |
+| Plateau half-width, steering edge from its centre | 10.2, 1.2 ns | 9.2, 3.4 ns | 10.6, 0.1 ns | dac |
 | R_in C_int1, R_2 C_int2 | 325, 20.4 ns | 401, 25.5 ns | 259, 15.9 ns | integrators_ac |
-| k2, DAC2 step over VREF | 0.1189 | 0.1197 | 0.1175 | integrators_ac and dac |
+| k2, DAC2 step over VREF | 0.1188 | 0.1197 | 0.1175 | integrators_ac and dac |
 | OTA1 loaded gain, loop crossover | 79, 152 MHz | 95, 180 MHz | 64, 137 MHz | int1_static, int1_loop |
 | OTA2 loaded gain, loop crossover | 61.4 dB, 236 MHz | 60.6 dB, 266 MHz | 61.1 dB, 219 MHz | int2_loop |
 | OTA1 offset sigma, 10 seeds | 1.41 mV | 1.39 mV | 1.41 mV | int1_offset |
@@ -162,36 +164,71 @@ why the SNDR at -40 dBFS sits below the 1 dB/dB line.
 
 ## Transistors against the model
 
-`make transistor-sndr` ran the whole transistor modulator at tt (extracted first integrator, the other blocks
+`make transistor-sndr` runs the whole transistor modulator at tt (extracted first integrator, the other blocks
 schematic) on a 0.5 V differential sine at 78.125 kHz, 4096 clocks after 8 clocks of settling, in about 2.3
-CPU-hours (benches/modulator_sine.sp at commit 7174cd2, whose circuits are the same as now). tools/sndr.py
-measured its bitstream, and tools/transistor_sndr.py ran the model on the same tone and length with the
-typical parameters of the model bench run of `make model-sweeps` (commit 9218e21). The devices of an ngspice
-transient make no noise, so the transistor figure shows quantization, distortion and timing only, and the
-model's quiet run leaves out its noise, jitter and offset to match.
+CPU-hours outside CI (benches/modulator_sine.sp). tools/sndr.py measures its bitstream, and
+tools/transistor_sndr.py runs the model on the same tone and length with the typical parameters of a model
+bench run at tt. The devices of an ngspice transient make no noise, so the transistor figure shows
+quantization, distortion and timing only, and the model's quiet run leaves out its noise, jitter and offset to
+match. A record of 4096 clocks has 32 bins in the band, and its SNDR scatters with the loop's exact path, so the
+quiet model also runs with 101 DC offsets spread evenly over +-2 mV; their lowest, median and highest SNDR
+show that scatter.
 
-| Record | Band bins | SNDR | Tone | Noise and distortion in the band |
+| Record | Circuits | Transistors | Model, quiet | Model over +-2 mV offsets: low, median, high |
 |---|---|---|---|---|
-| Transistors, 4096 clocks | 32 | 62.0 dB | -6.26 dBFS | 273 uV |
-| Model, quiet, 4096 clocks | 32 | 69.4 dB | -6.19 dBFS | 117 uV |
-| Model with its noise and 40 ps jitter, 4096 clocks | 32 | 65.2 dB | -6.19 dBFS | 190 uV |
-| Transistors, first and second 2048 clocks | 16 | 65.0, 64.0 dB | | |
-| Model, quiet, first and second 2048 clocks | 16 | 65.7, 75.0 dB | | |
+| 4096 clocks, equaliser window of three stages | commit 7174cd2 (model bench of 9218e21) | 62.0 dB | 69.4 dB | 61.2, 68.4, 71.7 dB |
+| 4096 clocks, equaliser window of five stages | commit bdc24f7 | not recorded: the run was started and had not finished when this was written | | |
 
-The gap of 7.4 dB is more than the 3 dB that the comparison allows, so its cause was looked for. The
-transistor spectrum carries a third harmonic 63.5 dB below the tone (bin 30, against 76 dB in the model), a
-second 73 dB below, and a floor 5 to 10 dB above the model's from bin 1 to bin 20. R_in is linear (a DC
-sweep of int1_rin gives a third harmonic below -150 dBc at this amplitude), and OTA1's static curve is in the
-model. The dac bench showed that with 1 ns time steps the solver moves a step's charge by up to 0.2% (design
-review M1), and the whole-modulator decks use the same 1 ns cap. A random error of 0.1% of the charge on every
-clock adds about 130 uV in the band, as much as the quantization noise, so the step cap was tested: the first
-2048 clocks run again with 0.25 ns steps read 64.0 dB with a third harmonic 64.6 dB below the tone, against
-65.0 dB and 66.4 dB with 1 ns steps and 65.7 dB and 68.3 dB in the model. The step control is therefore not
-the cause. Over 2048 clocks all three records agree within the scatter of a 16-bin estimate, and the gap
-appears in the 4096-clock record, mostly as the third harmonic and a raised floor below 80 kHz. The cause is
-not found yet. The suspects left are dynamic, because the static ones are in the model: OTA1's settling of
-each DAC step as its output level moves, OTA2's own nonlinearity (the model takes it as linear), and the
-virtual ground's excursion on the cosine edges against the input. The gap stands in signoff/pending.
+### The gap and its cause
+
+The first record read 62.0 dB, 7.4 dB under the model on the same input and 6.4 dB under the median of its
+offset runs, so its cause was looked for. R_in is linear (a DC sweep of int1_rin gives a third harmonic below
+-150 dBc at this amplitude), and OTA1's static curve is in the model. The solver was ruled out: a 0.25 ns step cap read
+the same SNDR over 2048 clocks (64.0 against 65.0 dB), and runs of 1024 clocks with Gear integration and with
+a tenfold tighter reltol found the same error term below as the deck's own settings (coefficients of bit x
+last bit x input of -6.93e-4 and -6.90e-4, against -6.68e-4 over 2048 clocks).
+
+benches/modulator_loop.sp records the loop's nodes (both integrators' outputs, the first virtual grounds, the
+input, the cosine, the strobe, the steering and EQ), and tools/loop_fit.py fits the first integrator's change
+of y1 from one strobe to the next by least squares: the clock's mean input, the bit, the last bit, the
+half-period's direction and y1 itself, as the model has them. What is left is the first integrator's own error
+in each clock, given as its rms over a DAC step and as its power in the band over a -6 dBFS tone. Each
+candidate term is then added on its own. On the circuits of the first record (a copy of the loop deck with
+Gear integration, 1024 clocks; the deck's own settings over 2048 clocks give the same ranking):
+
+| Fit of the first integrator, circuits of the first record | Error, ppm of a step | In the band, over the tone |
+|---|---|---|
+| Terms of the model only | 1919 | -60.2 dB |
+| With bit x last bit x virtual-ground difference | 113 | -94.3 dB |
+| With bit x last bit x input | 341 | -95.5 dB |
+| With bit x last bit x y1 | 1092 | -68.3 dB |
+| With the cube of the input, the cube of y1, or bit x y1 squared | 1657 to 1900 | -58 to -64 dB |
+
+The error is the product of this bit, the last bit and OTA1's virtual-ground difference: between a toggled and
+a repeated bit the first integrator took 2.9 C_dac times that difference. The difference follows the input
+(8 mV a volt, OTA1's transconductance carrying the input current) and y1 (12 mV a volt, its loaded gain), so
+the clock's input charge went 0.7% up or down with the bit history. Over a sine that is distortion and a
+raised floor in the band. With the fitted term added to the first integrator of a copy of the model (not
+kept), the quiet model over 25 offsets read 62.9 dB at the median, against 68.1 dB without it, which is the
+whole gap. The same term, at -6.8e-4 of the input, was found with OTA2 replaced by a linear transconductor,
+so OTA2 takes no part.
+
+The cause was the equaliser. EQ is NOR(window, P, N), so it rises only once P and N have fallen under both
+arrays' gates, about 1.5 ns into the window. With a window of three slow stages and a NOR3 of drive 1, EQ
+peaked at 1.2 V in the whole modulator and the top plates of the arrays were never joined; each toggled bit
+then swapped the plates between the two virtual grounds with their difference on them. No block bench showed
+it, because the linearity bench's drives were recorded by benches/drive_record.sp, where int2's array is
+absent and P and N fall sooner. The window now has five stages (the make still comes 3 ns or more before the
+plateau ends at the three corners and the four crossings) and EQ a NOR3 of drive 2. EQ now reaches the rail
+(its lowest peak over the modulator bench's counted clocks is printed as row equaliser_swing: 99.99% of VDD at
+tt), and the fit on the new circuits (`signoff sim benches/blocks.toml modulator_loop --corner tt`, as `make
+loop-fit` runs it, on the circuits of commit bdc24f7, 1024 clocks) leaves 246 ppm of a step and -80.4 dB in the
+band with the terms of the model alone. No candidate term moves it by more than 0.2 dB, and the bit x last bit
+x input term has a coefficient of +5e-6, against -6.9e-4 before. With OTA1 replaced by a linear
+transconductor of 10 mS on the first circuits (a diagnosis copy, 4096 clocks), the fit found the same
+bit x last bit x virtual-ground coefficient (-0.065) on a virtual-ground difference ten times smaller, and the
+second 2048 clocks of that record read 70.6 dB; its first half carries the slow settling of a loop whose OTA1
+has a gain of 2000.
 
 ## Clipped cosine and strobe
 
