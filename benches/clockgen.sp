@@ -4,6 +4,7 @@ Clock generator timing
 .param step = 0.5m
 .param period = 31.25n
 .param duty = 0.5
+.param jitter = 0
 
 * Supplies
 vsupply vdd 0 {vdd}
@@ -11,7 +12,15 @@ vlogic vlogic 0 {vdd}
 
 * Clock pin through 50 ohm with 100 ps edges
 vclock clocksource 0 pulse(0 {vdd} 2n 100p 100p {duty*period-100p} {period})
-rclock clocksource clkpin 50
+rclock clocksource clkpin {jitter > 0 ? 1e12 : 50}
+
+* The jittered clock of the last pass: 50% duty, 100 ps edges (10 to 90%, from the tanh's gain), each
+* edge moved by a seeded Gaussian time. The time is drawn every half period and interpolated, and the
+* edges fall 2 ns after a draw, so an edge's rms is 0.881 of the draws' (checked over 99 rising edges:
+* 388 ps for 400 ps).
+vtime edgetime 0 trnoise({jitter/0.881} {period/2} 0 0)
+bclock jittersource 0 v = {vdd/2}*(1 + tanh(109.3*sin(2*pi*(time - 2n - v(edgetime))/{period})))
+rjitter jittersource clkpin {jitter > 0 ? 50 : 1e12}
 cpad clkpin 0 100f
 
 xdut vdd 0 clkpin ck ph strobe q p pb n nb equalise equaliseb bs clockgen
@@ -77,8 +86,20 @@ xbsload bs 0 0 vlogic vlogic bsout sky130_fd_sc_hd__buf_2
 let worst_settle = 0
 let worst_overlap = 0
 let errors = 0
-foreach dutycycle 0.45 0.5 0.55
-  alterparam duty = $dutycycle
+* Passes: 45, 50 and 55% duty, then 50% with 400 ps rms of edge jitter (fixed seed)
+set rndseed = 12
+let duties = vector(4)
+let duties[0] = 0.45
+let duties[1] = 0.5
+let duties[2] = 0.55
+let duties[3] = 0.5
+let jitters = 0*vector(4)
+let jitters[3] = 400e-12
+foreach pass 0 1 2 3
+  let dutycycle = duties[$pass]
+  let jitter_s = jitters[$pass]
+  alterparam duty = $&dutycycle
+  alterparam jitter = $&jitter_s
   reset
   run
 
@@ -116,11 +137,14 @@ foreach dutycycle 0.45 0.5 0.55
     meas tran tstrobe when v(strobe)=$&vh rise=1 from=$&tclkfall
     meas tran tclkrise when v(clkpin)=$&vh rise=1 from=$&tclkfall
     meas tran tstrobefall when v(strobe)=$&vh fall=1 from=$&tclkrise
-    meas tran tphchange when v(ph)=$&vh cross=1 from=$&tbegin
+    * PH moves on the CLK rising edge near tbegin, which the jittered clock may bring early
+    let tphsearch = tbegin - 31.25e-9/4
+    meas tran tphchange when v(ph)=$&vh cross=1 from=$&tphsearch
+    meas tran tnextrise when v(clkpin)=$&vh rise=2 from=$&tclkfall
     let d_sum = d_sum + tstrobe - tclkfall
     let d_fall_sum = d_fall_sum + tstrobefall - tclkrise
     let ph_setup_min = min(ph_setup_min, tstrobe - tphchange)
-    let capture_setup_min = min(capture_setup_min, tclkrise + 31.25e-9 - tstrobefall)
+    let capture_setup_min = min(capture_setup_min, tnextrise - tstrobefall)
 
     * Find when the arrays are let go and joined again, and the last steering move
     * A move of the steering outside the window, or EQ with either array joined,
@@ -159,8 +183,7 @@ foreach dutycycle 0.45 0.5 0.55
     let steer_errors = steer_errors + ((final_s gt vh) ne expect_s) + ((final_sb gt vh) eq expect_s)
 
     * Check that BS carries this bit two CLK edges later
-    let second_rise = tclkrise + 31.25e-9
-    let first_bs = floor(second_rise/step)
+    let first_bs = floor(tnextrise/step)
     let last_bs = first_bs + window
     let trace_bs = v(bs)[$&first_bs,$&last_bs]
     let final_bs = trace_bs[$&window]
@@ -182,8 +205,8 @@ foreach dutycycle 0.45 0.5 0.55
   let bs_delay_ns = bs_delay_max*1e9
   let ph_setup_ns = ph_setup_min*1e9
   let capture_setup_ns = capture_setup_min*1e9
-  set tag = $dutycycle
-  echo "duty $tag"
+  let jitter_ps = jitter_s*1e12
+  echo "duty $&dutycycle jitter_ps $&jitter_ps"
   echo "d_ns = $&d_ns"
   echo "d_fall_ns = $&d_fall_ns"
   echo "steer_settle_ns = $&steer_settle_ns"

@@ -288,4 +288,4 @@ carry the bit that the loop had fed back.
        20 to 26 ns after it at every corner and duty.
      - ``bs_against_dac`` (every counted clock of the modulator bench, every corner) and
        ``testmode_bs_against_dac``; ``bs_delivered_errors`` of the clock generator bench at 45, 50 and 55%
-       duty; the BS count of ``make transistor-sndr``.
+       duty and at 50% with 400 ps rms of edge jitter; the BS count of ``make transistor-sndr``.
