@@ -47,10 +47,11 @@ BS carries the bit that the steering delivers. The capture flip-flop takes the l
 falls, and the BS register takes it on the next CLK rising edge, 20 to 26 ns later at every corner and at 45%
 to 55% duty, and 19.8 to 24.6 ns later with 400 ps rms of edge jitter on the clock (clock generator bench,
 `signoff sim benches/blocks.toml clockgen` at tt, ss_cold and ff_hot, schematic). The modulator, test-mode
-and long-record benches read, on each counted clock, the bit that the DACs were given from P and N at the middle of the cosine transition, and counts the clocks where BS
-differs (bs_differences); the row bs_against_dac holds that count to 0 at every corner. The whole-modulator
-decks cap the time step at 0.5 ns, because with 1 ns steps the solver now and then flipped an idle flip-flop
-of the clock generator (doc/failures.md, design review U3).
+and long-record benches read, on each counted clock, the bit that the DACs were given from P and N at the
+middle of the cosine transition, and count the clocks where BS differs (bs_differences); the row
+bs_against_dac holds that count to 0 at every corner. The whole-modulator decks cap the time step at 0.5 ns,
+because with 1 ns steps the solver now and then flipped an idle flip-flop of the clock generator
+(doc/failures.md, design review U3).
 
 ## Ports
 
