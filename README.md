@@ -125,8 +125,8 @@ hold slack of each corner (bench `flow`). doc/testmode_layout.png shows the rout
 ## Results
 
 The rows below are the figures of `signoff run signoff/macsig.toml` in a run of the CI script on a clean clone
-of commit f90ef4b (`.ci/run` with an empty HOME and CI set, exit 0; later commits change documents and
-signoff/pending only). Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
+of commit 20d2fe5 (`.ci/run` with an empty HOME and CI set, exit 0; later commits change documents and
+signoff/pending only; the run of f90ef4b before it gave the same figures). Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
 with every failure on the pending list, and SIGNOFF PASS for signoff/core.toml. Every transistor bench
 simulates the first integrator's three leaves extracted from their layout (parasitic capacitance, fingers
 merged) and the other blocks as schematics with the kit's models, junction areas and estimated wire loads.
@@ -256,35 +256,32 @@ the nominal run at each corner, which shows none.
 
 ## CPU time
 
-The CI run above (a clean clone of commit f90ef4b, `.ci/run` with an empty HOME, exit code 0) took 95.6
-CPU-minutes (94.4 user and 1.3 system, from the `times` line at the end of its log) and 24 minutes of wall time
-on 8 cores; for part of it one or two long transients of this work ran on other cores. A second run of the
-same script on a clean clone of commit d30e255, which changes documents and signoff/pending only, gave the
-same verdicts in 101.4 CPU-minutes (100.1 user and 1.2 system) and 19 minutes, with a 1024-clock transient of
-this work on another core throughout. The CI run of commit
-a0f4328 had taken 124.2 CPU-minutes with one long transient beside it. Between the two, the planted R_2 fault
-now reruns a row at tt alone (model_sndr_typical) in place of model_sndr at three corners, which saves two model
-bench runs of about 1.6 minutes each, and the whole-modulator decks took the 0.5 ns step cap, which cost about
-5% in a short run side by side; a dac run at tt took 65 s here against 80.8 s timed then. The rest of the
-difference was not traced, so the margin under 120 is taken from this run only. The table gives each bench's
-minutes as the summed wall time of its run folders in this CI run, one ngspice or one command a core; under
-the run's load that sum (102 minutes without the faults) is about 7% over the CPU time that `times` counts.
+The CI run above (a clean clone of commit 20d2fe5, `.ci/run` with an empty HOME and CI set, exit code 0, started
+20:44 UTC on 2026-12-21) took 64.1 CPU-minutes (63.1 user and 0.9 system, from the `times` line at the end of
+its log) and 19 minutes of wall time on 8 cores, with one long transient of this work on a ninth process
+throughout. The same verdicts and figures had taken 95.6 CPU-minutes on a clean clone of commit f90ef4b and
+101.4 on one of d30e255, each with one or two long transients and other runs of this work beside it; the
+checks did not change between those runs and this one (only the clock generator bench, which CI does not
+run, documents and signoff/pending changed), and a dac run at tt took 36 to 39 s here against 65 s then, so the spread is
+the machine's load, and the margin under 120 is taken from the slowest of the three, 101.4. The table gives
+each bench's minutes as the summed wall time of its run folders in the run of 20d2fe5, one ngspice or one
+command a core (each run's deck or command file to its log).
 
 | Bench | Runs | Minutes, from the run folders | Plan |
 |---|---|---|---|
-| dac | 3 + 30 | 35.7 | 17 |
-| modulator: transistors, block runs and model | 3 | 36.8 | 40 |
-| model | 3 | 4.7 | 15 |
-| startup | 3 | 13.2 | 6 |
-| testmode | 1 | 5.0 | 6 |
-| int1_linearity | 3 | 2.2 | |
-| cosine_loop | 3 | 1.1 | 2 |
+| dac | 3 + 30 | 24.0 | 17 |
+| modulator: transistors, block runs and model | 3 | 25.1 | 40 |
+| model | 3 | 3.4 | 15 |
+| startup | 3 | 7.3 | 6 |
+| testmode | 1 | 3.1 | 6 |
+| int1_linearity | 3 | 1.9 | |
+| cosine_loop | 3 | 0.7 | 2 |
 | int1_offset | 30 | 0.4 | 3 |
-| int1_loop, int2_loop | 6 | 0.2 | 2 |
-| logic, flow | 2 | 2.6 | 6 |
-| Planted faults (2.1 minutes of wall time on two cores) | | about 4 | 45 |
-| Layout, extraction, DRC, LVS, core loop, tests | | about 2 | 10 |
-| Total | | 108 by the table, 95.6 measured | 145 |
+| int1_loop, int2_loop | 6 | 0.3 | 2 |
+| logic, flow | 2 | 2.1 | 6 |
+| Planted faults (run folders of the four faults) | | 3.4 | 45 |
+| Layout, extraction, DRC, LVS, core loop, tests | | about 1 | 10 |
+| Total | | 73 by the table, 64.1 measured | 145 |
 
 The whole-modulator benches use KLU with device bypass and start from a set state with 8 clocks of settling,
 and the cosine filters are driven by nf-finger inverters. Those cut the CPU per clock by about 40%

@@ -11,7 +11,7 @@ areas and estimated wire loads), or the extracted layout. All transistor benches
 integrator's three drawn leaves extracted (parasitic capacitance) and the other blocks as schematics. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R
 and C). Unless stated otherwise the figures come from `signoff run signoff/macsig.toml` in a run of the CI script
-on a clean clone of commit f90ef4b, and each can be repeated with
+on a clean clone of commit 20d2fe5, and each can be repeated with
 `signoff sim signoff/macsig.toml BENCH --corner C`.
 
 ## Block diagram
