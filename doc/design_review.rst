@@ -254,7 +254,8 @@ its comparison with the whole transistor modulator a fifth.
        window now has five stages and EQ a NOR3 of drive 2; the fit on the new circuits leaves 250 ppm with
        no such term. A 2048-clock record on the mended circuits reads 67.4 dB once the three BS bits that the
        solver flipped are taken from the steering (U3), against the quiet model's 69.6 dB median over
-       offsets; a 4096-clock record on the present decks is not in yet.
+       offsets. The 4096-clock record on the present decks (0.5 ns step cap, commit 9118311) reads 67.1 dB as
+       recorded against a median of 70.0 dB over offsets (64.9 to 75.9 dB).
      - ``equaliser_swing`` at every corner; ``make loop-fit`` and ``make transistor-sndr``, outside CI.
 
 
@@ -285,7 +286,9 @@ carry the bit that the loop had fed back.
        2048, each about 1 ns before a strobe. With the time step capped at 0.5 ns in place of 1 ns the same
        record had none, and the whole-modulator decks now take that cap (doc/failures.md gives the runs). The
        circuit was not changed: Q holds through the comparator's reset, and the BS register takes the capture
-       20 to 26 ns after it at every corner and duty.
+       20 to 26 ns after it at every corner and duty. The 4096-clock record at tt with the cap (``make
+       transistor-sndr`` on commit 9118311) counted 0 clocks where BS and the steering differ and reads
+       67.1 dB as recorded, inside the quiet model's spread over +-2 mV offsets (64.9 to 75.9 dB).
      - ``bs_against_dac`` (every counted clock of the modulator bench, every corner) and
        ``testmode_bs_against_dac``; ``bs_delivered_errors`` of the clock generator bench at 45, 50 and 55%
        duty and at 50% with 400 ps rms of edge jitter; the BS count of ``make transistor-sndr``.

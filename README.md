@@ -216,7 +216,7 @@ at least two counts of margin to their window. The same run printed these figure
 ## Transistors against the model
 
 `make transistor-sndr` runs the whole transistor modulator at tt on a -6 dBFS sine (0.5 V differential at
-78.125 kHz) for 4096 clocks outside CI (benches/modulator_sine.sp, about 2.3 CPU-hours), and the model on the
+78.125 kHz) for 4096 clocks outside CI (benches/modulator_sine.sp, 97 minutes on one core), and the model on the
 same input, length and typical parameters without its noise, jitter or offset, because an ngspice transient is
 noiseless. The transistor figure shows quantization, distortion and timing, not thermal noise. The first record
 (circuits of commit 7174cd2) read 62.0 dB against the model's 69.4 dB. `make loop-fit` records the loop's
@@ -228,8 +228,11 @@ mended circuits (`make transistor-sndr LONG_CLOCKS=2048` on commit 9782a85, 1 ns
 every node to ground) read 45.0 dB as recorded: its deck counted three clocks where BS was 1 and the steering
 had delivered 0, because the solver flipped the idle capture flip-flop (design review U3). With those three bits
 taken from the steering it reads 67.4 dB, against the quiet model's 69.6 dB median over +-2 mV offsets (63.6 to
-75.6 dB). The decks now cap the step at 0.5 ns, and a 4096-clock record at tt with that cap is still to be
-made. doc/datasheet.md gives the records, the fit and the runs.
+75.6 dB). The decks now cap the step at 0.5 ns. The 4096-clock record at tt with that cap (`make
+transistor-sndr` on a clean clone of commit 9118311, schematic with the extracted first integrator) counted 0
+clocks where BS differed from the delivered bit and 0 wrong decisions, and reads 67.1 dB as recorded, inside
+the quiet model's spread over +-2 mV offsets (64.9, 70.0 and 75.9 dB: low, median, high) and 3.6 dB under its
+run at zero offset (70.7 dB). doc/datasheet.md gives the records, the fit and the runs.
 
 ## Crossings and seeds
 
@@ -307,7 +310,7 @@ with its reason.
 | `make layout`, `make extract` | Draws the three leaves into build/layout, and extracts them and merges their fingers into build/merged |
 | `make model` | Runs the model bench at tt: the block runs, then the model and its SNDR |
 | `make model-sweeps` | Runs the model bench at tt, then sweeps the model over amplitude, jitter (CBSS and NRZ) and half-period mismatch into doc/sweeps/, and plots them |
-| `make transistor-sndr` | Runs the whole transistor modulator at tt on a -6 dBFS sine for 4096 clocks (about three CPU-hours; `LONG_CLOCKS=2048` halves it), counts the clocks where BS differs from the delivered bit, then runs the model on the same input, and prints both SNDRs |
+| `make transistor-sndr` | Runs the whole transistor modulator at tt on a -6 dBFS sine for 4096 clocks (97 minutes on one core here, more on a loaded machine; `LONG_CLOCKS=2048` halves it), counts the clocks where BS differs from the delivered bit, then runs the model on the same input, and prints both SNDRs |
 | `make logic`, `make flow` | Runs the test-mode logic's Icarus benches, or its OpenROAD flow |
 | `make blocks` | Runs the block benches of benches/blocks.toml at the corners and the crossings |
 | `make crossings` | Runs the whole modulator at the four crossings and at tt with three mismatch seeds |

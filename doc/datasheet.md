@@ -167,8 +167,9 @@ why the SNDR at -40 dBFS sits below the 1 dB/dB line.
 ## Transistors against the model
 
 `make transistor-sndr` runs the whole transistor modulator at tt (extracted first integrator, the other blocks
-schematic) on a 0.5 V differential sine at 78.125 kHz, 4096 clocks after 8 clocks of settling, in about 2.3
-CPU-hours outside CI (benches/modulator_sine.sp). tools/sndr.py measures its bitstream, and
+schematic) on a 0.5 V differential sine at 78.125 kHz, 4096 clocks after 8 clocks of settling, outside CI
+(benches/modulator_sine.sp; 97 minutes on one core for the record of commit 9118311, up to about 2.3 hours
+on a loaded machine). tools/sndr.py measures its bitstream, and
 tools/transistor_sndr.py runs the model on the same tone and length with the typical parameters of a model
 bench run at tt. The devices of an ngspice transient make no noise, so the transistor figure shows
 quantization, distortion and timing only, and the model's quiet run leaves out its noise, jitter and offset to
@@ -182,6 +183,7 @@ show that scatter.
 | 4096 clocks, equaliser window of five stages | commit bdc24f7 | not recorded: the run was started and had not finished when that session ended | | |
 | 2048 clocks, equaliser window of five stages, 1 ns step limit and 1 Tohm from every node to ground, as recorded | circuits of commit c78f419, deck of commit 9782a85 (model bench of the same run) | 45.0 dB | 74.2 dB | 63.6, 69.6, 75.6 dB |
 | The same record with BS replaced by the delivered bit at the 3 clocks where they differ | as above | 67.4 dB | 74.2 dB | 63.6, 69.6, 75.6 dB |
+| 4096 clocks, equaliser window of five stages, 0.5 ns step limit, as recorded (0 clocks where BS and the steering differ, 0 wrong decisions) | commit 9118311 (model bench of the same run) | 67.1 dB | 70.7 dB | 64.9, 70.0, 75.9 dB |
 
 The 2048-clock record (`make transistor-sndr LONG_CLOCKS=2048`, about 1.6 CPU-hours, 16 bins in the band) read
 45.0 dB as recorded. Its deck counted three clocks (326, 372 and 503) where BS was 1 and the steering had
@@ -192,7 +194,17 @@ dB under the single quiet model run at zero offset. The whole-modulator decks no
 which removed those flips in a 2048-clock record at ff_hot. At tt, 1024 clocks of benches/modulator_sine.sp with that cap
 (`signoff sim benches/blocks.toml modulator_sine --corner tt --at clocks=1024` on commit d30e255; 1024 clocks
 do not hold a whole number of the tone's periods, so no SNDR is taken) had no clock where BS and the steering
-parted and no wrong decision; a 4096-clock record at tt with the cap is not yet made.
+parted and no wrong decision.
+
+The 4096-clock record with the cap (`make transistor-sndr` on a clean clone of commit 9118311, started 20:36
+UTC on 2026-12-21, 97 minutes for the transient on one core) counted 0 clocks of 4096 where BS differed from
+the bit that the steering delivered and 0 wrong decisions of 4059 checked, so its bitstream is taken as
+recorded. It reads 67.1 dB with the tone at -6.25 dBFS and 153 uV rms of in-band noise and distortion, inside
+the quiet model's spread over +-2 mV offsets (64.9 to 75.9 dB), 3.0 dB under that spread's median and 3.6 dB
+under the single quiet run at zero offset. The model with its noise and 40 ps of jitter reads 66.5 dB on the
+same input and length. The transistors therefore agree with the model within the scatter that one record's
+loop path gives. The 3.0 dB under the median was not traced further; the loop fit on the mended circuits
+(below, 1024 clocks) left no candidate term that moves the in-band error by more than 0.2 dB.
 
 ### The gap and its cause
 
@@ -318,8 +330,8 @@ circuits as now), the density at +0.25 FS is
 ## Limits not met
 
 signoff/pending lists every row that is not met, with its figure and the attempts made: OTA1's static
-departure at ff_hot, the repeat charge over seeds, and the fast, cold, low-passive crossing. It also lists the
-open items that are not rows: the 4096-clock transistor record at tt on the present decks, the CI run's CPU
-time, and the dac bench's second integrator, which leaves its range during the bench (so the dac figures above
-are read with OTA2 out of range from about the 20th clock; doc/failures.md). The stretch row of 72 dB without
+departure at ff_hot, the repeat charge over seeds, the half-period mismatch on a second draw of seeds, and the
+fast, cold, low-passive crossing. It also lists the dac bench's second integrator, which leaves its range
+during the bench (so the dac figures above are read with OTA2 out of range from about the 20th clock;
+doc/failures.md). The stretch row of 72 dB without
 jitter is printed and missed at every corner.
