@@ -268,7 +268,7 @@ checks did not change between those runs and this one (only the clock generator 
 run, documents and signoff/pending changed), and a dac run at tt took 36 to 39 s here against 65 s then, so the spread is
 the machine's load, and the margin under 120 is taken from the slowest of the three, 101.4. A last run on a
 clean clone of commit 29f8513 (documents and signoff/pending only after 20d2fe5), with nothing else of this
-work running, gave the same verdicts, exit code 0, in 57.7 CPU-minutes (56.8 user and 0.9 system) and 15
+work running, gave the same verdicts, exit code 0, in 57.7 CPU-minutes (56.8 user and 0.9 system) and 10
 minutes of wall time. The table gives
 each bench's minutes as the summed wall time of its run folders in the run of 20d2fe5, one ngspice or one
 command a core (each run's deck or command file to its log).
