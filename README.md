@@ -46,7 +46,7 @@ window ends at least 5.5 ns before the plateau does at every corner (dac bench).
 BS carries the bit that the steering delivers. The capture flip-flop takes the latch's output as the strobe
 falls, and the BS register takes it on the next CLK rising edge, 20 to 26 ns later at every corner and at 45%
 to 55% duty, and 19.8 to 24.6 ns later with 400 ps rms of edge jitter on the clock (clock generator bench,
-`signoff sim benches/blocks.toml clockgen` at tt, ss_cold and ff_hot, schematic). The modulator, test-mode
+`signoff sim benches/blocks.toml clockgen` at tt, ss_cold and ff_hot on commit f916b46, schematic). The modulator, test-mode
 and long-record benches read, on each counted clock, the bit that the DACs were given from P and N at the
 middle of the cosine transition, and count the clocks where BS differs (bs_differences); the row
 bs_against_dac holds that count to 0 at every corner. The whole-modulator decks cap the time step at 0.5 ns,
@@ -265,8 +265,8 @@ its log) and 19 minutes of wall time on 8 cores, with one long transient of this
 throughout. The same verdicts and figures had taken 95.6 CPU-minutes on a clean clone of commit f90ef4b and
 101.4 on one of d30e255, each with one or two long transients and other runs of this work beside it; the
 checks did not change between those runs and this one (only the clock generator bench, which CI does not
-run, documents and signoff/pending changed), and a dac run at tt took 36 to 39 s here against 65 s then, so the spread is
-the machine's load, and the margin under 120 is taken from the slowest of the three, 101.4. A last run on a
+run, documents and signoff/pending changed), and a dac run at tt took 36 to 39 s here against 65 s then,
+which points to the machine's load (not traced further), so the margin under 120 is taken from the slowest of the three, 101.4. A last run on a
 clean clone of commit 29f8513 (documents and signoff/pending only after 20d2fe5), with nothing else of this
 work running, gave the same verdicts, exit code 0, in 57.7 CPU-minutes (56.8 user and 0.9 system) and 10
 minutes of wall time. The table gives

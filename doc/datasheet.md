@@ -333,5 +333,5 @@ signoff/pending lists every row that is not met, with its figure and the attempt
 departure at ff_hot, the repeat charge over seeds, the half-period mismatch on a second draw of seeds, and the
 fast, cold, low-passive crossing. It also lists the dac bench's second integrator, which leaves its range
 during the bench (so the dac figures above are read with OTA2 out of range from about the 20th clock;
-doc/failures.md). The stretch row of 72 dB without
-jitter is printed and missed at every corner.
+doc/failures.md), and the stretch row of 72 dB without jitter, which is printed and missed at every corner
+(70.1, 67.1 and 67.5 dB, model).

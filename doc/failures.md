@@ -195,7 +195,8 @@ before a strobe, where the strobe's slicer leaves its rail on the replica's slow
 circuit: Q holds through the comparator's reset, the capture takes it as the strobe falls, and the BS register
 takes the capture 20 to 26 ns later, at the three corners and at 45, 50 and 55% duty (clock generator bench,
 bs_delivered_errors 0), and 19.8 to 24.6 ns later with 400 ps rms of seeded edge jitter on a 50% clock (the
-bench's fourth pass, 8 strobes a corner, bs_delivered_errors 0). The same ff_hot record with 1 Tohm from every node to ground (rshunt) still had one
+bench's fourth pass, 8 strobes a corner, bs_delivered_errors 0; `signoff sim benches/blocks.toml clockgen`
+at tt, ss_cold and ff_hot on the deck of commit f916b46, schematic). The same ff_hot record with 1 Tohm from every node to ground (rshunt) still had one
 such clock (112); with the time step capped at 0.5 ns it had none (copies of the deck, not kept, the same
 arguments). The whole-modulator decks now cap the step at 0.5 ns, which cost about 5% of CPU time in a short
 run side by side, and the rows bs_against_dac and testmode_bs_against_dac count every clock where BS and the
