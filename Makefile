@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit clean
+.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit dac-seeds dac-contributions clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -70,6 +70,17 @@ check: extract
 crossings: extract
 	-signoff sim benches/blocks.toml modulator --corner $(subst $(space),$(comma),$(filter-out tt ss_cold ff_hot,$(BLOCK_CORNERS))) --samples 0 -j $(JOBS) --out build/crossings/corners
 	-signoff sim benches/blocks.toml modulator --corner tt --samples 3 -j $(JOBS) --out build/crossings/seeds
+
+# Draw the dac bench's 30 mismatch seeds at the slow and fast corners (CI draws them at tt)
+dac-seeds: extract
+	signoff sim signoff/macsig.toml dac --corner ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/dac_seeds
+
+# Shift each device of the modulator by its mismatch in turn and tabulate the change of the
+# first DAC's half-period mismatch (about 550 runs of the dac bench, several CPU-hours)
+CONTRIBUTION_CORNER ?= tt
+dac-contributions: extract
+	CONTRIBUTION_JOBS=$(JOBS) signoff sim benches/blocks.toml dac_contributions --corner $(CONTRIBUTION_CORNER) \
+	  --out build/dac_contributions/$(CONTRIBUTION_CORNER)
 
 # Record the cosine and the steering at each corner and reduce them to the linearity bench's sources
 drive-shapes: extract

@@ -11,11 +11,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_fit  # noqa: E402
 import sndr  # noqa: E402
 
 ROOT = Path.cwd()
 MODEL_SOURCES = ["model/model_tb.sv", "model/macsig_model.sv"]
 OFFSET_SEEDS = 10
+MISMATCH_SEEDS = 10
 TONE_HZ = 78125.0
 JITTER_S = 40e-12
 SEEDS = 8
@@ -159,10 +161,17 @@ def parameters(blocks):
     figures = {}
 
     # DAC1 step, half-period mismatch, repeat charge and the steering against the plateau
-    dac = blocks.run("dac", "benches/dac.sp")
+    dac = dac_run(blocks, "dac")
     k1, mismatch, repeated, early, late, window = blocks.need(
         dac, "dac", "coefficient", "half_period_mismatch_pct", "repeat_charge_pct",
         "steer_after_plateau_start_ns", "steer_before_plateau_end_ns", "steer_window_ns")
+
+    # Half-period mismatch over seeded mismatch, for a part at three sigma
+    mismatches = []
+    for seed in range(1, MISMATCH_SEEDS + 1):
+        mismatches.append(dac_run(blocks, f"dac_{seed}", seed)["half_period_mismatch_pct"])
+    mismatch_sigma = float(np.std(mismatches, ddof=1))
+    mismatch_3sigma = math.copysign(abs(mismatch) + 3 * mismatch_sigma, mismatch)
     plateau = (early + late + window) / 2
     skew = (early - late) / 2
     strobe = early - plateau
@@ -197,7 +206,8 @@ def parameters(blocks):
     # Comparator delay for a 1 mV input
     (decision,) = blocks.need(blocks.run("comparator", "benches/comparator.sp"), "comparator", "decision_ns")
 
-    figures.update(k1=k1, k2=k2, mismatch_pct=mismatch, repeat_charge_pct=repeated, tau1_ns=tau1, tau2_ns=tau2,
+    figures.update(k1=k1, k2=k2, mismatch_pct=mismatch, mismatch_sigma_pct=mismatch_sigma,
+                   mismatch_3sigma_pct=mismatch_3sigma, repeat_charge_pct=repeated, tau1_ns=tau1, tau2_ns=tau2,
                    ugf1_mhz=ugf1, ugf2_mhz=ugf2, gain1=gain1, gain2_db=gain2_db, offset_sigma_mv=offset_sigma,
                    noise_in_uv=noise_in, noise_ref_uv=noise_ref, plateau_ns=plateau, skew_ns=skew,
                    strobe_ns=strobe, decision_ns=decision)
@@ -209,6 +219,19 @@ def parameters(blocks):
         "plateau": plateau * 1e-9, "skew": skew * 1e-9, "strobe": strobe * 1e-9, "decision": decision * 1e-9,
     }
     return plusargs, figures
+
+
+def dac_run(blocks, name, seed=None):
+    """Run the dac bench and fit the steps that it wrote, as its post script does."""
+    waves = blocks.folder / "dac_waves.txt"
+    waves.unlink(missing_ok=True)
+    figures = blocks.run(name, "benches/dac.sp", seed=seed)
+    try:
+        figures.update(dac_fit.fit(blocks.folder))
+    except dac_fit.FitError as error:
+        raise BenchError(f"{name}: dac fit: {error}") from None
+    waves.rename(blocks.folder / f"{name}_waves.txt")
+    return figures
 
 
 class Model:
@@ -278,6 +301,8 @@ def main():
         scale = full_scale(plusargs)
         tone = {"in_amplitude": scale / 2, "in_hz": TONE_HZ}
         cbss = model.sndr("cbss", {**plusargs, **tone, "jitter": JITTER_S}, SEEDS)
+        part = {**plusargs, "mismatch": figures["mismatch_3sigma_pct"] / 100}
+        cbss_3sigma = model.sndr("cbss_3sigma", {**part, **tone, "jitter": JITTER_S}, SEEDS)
         quiet = model.sndr("cbss_no_jitter", {**plusargs, **tone, "jitter": 0.0}, SEEDS)
         nrz = model.sndr("nrz", {**plusargs, **tone, "jitter": JITTER_S, "nrz": 1}, SEEDS)
     except (BenchError, sndr.SndrError) as error:
@@ -287,7 +312,8 @@ def main():
     print_figures(figures)
     print_figures({"full_scale_v": scale, "tone_dbfs": cbss["tone_dbfs"], "band_bins": int(RECORD_CLOCKS * sndr.BAND_HZ / sndr.FS_HZ),
                    "seeds": SEEDS, "sndr_nrz_db": nrz["sndr_db"]})
-    print_figures({"sndr_db": cbss["sndr_db"], "sndr_no_jitter_db": quiet["sndr_db"],
+    print_figures({"sndr_db": cbss["sndr_db"], "sndr_3sigma_db": cbss_3sigma["sndr_db"],
+                   "sndr_no_jitter_db": quiet["sndr_db"],
                    "nrz_gap_db": cbss["sndr_db"] - nrz["sndr_db"]})
     return 0
 
