@@ -1,4 +1,4 @@
-macsig CBSS DAC charge, whole modulator on a DC input
+macsig CBSS DAC charge, whole modulator on a slow input
 
 .include circuits/macsig.spice
 .include benches/ports.inc
@@ -8,22 +8,28 @@ macsig CBSS DAC charge, whole modulator on a DC input
 .param unit_ratio = 0.05
 .csparam unit_ratio = {unit_ratio}
 .csparam vref_value = {vref}
-.param settle = 12
+
+* Count the 28 steps after the first 16 clocks
+* In some seeds the operating point needed gmin stepping and left the bias of the
+* cosine buffers off; their cosine started four clocks late, and the loop had settled
+* again by the 16th clock at ss_cold.
+.param settle = 16
 .csparam settle = {settle}
-.param cycles = 41
+.param cycles = 45
 
 * Supply, and VREF's value for the measurements
 Vdd vdd 0 {vdd}
 Vvref_nominal vref_nominal 0 {vref}
 
-* DC input of 0.15 V differential around 0.9 V, 100 ohm each side
-* Near 0.15 FS at every corner: the ones density sits near 0.6, so the loop takes
-* both bits on both cosine directions after both a repeated and a changed bit within
-* a few clocks. The fit counts the 28 steps after the first 12 clocks: in two seeds
-* of 30 the operating point needed gmin stepping and the cosine started four clocks
-* late, and the loop had settled again by the 12th clock.
-Vinp inp_source 0 0.975
-Vinn inn_source 0 0.825
+* Input of 0.15 V differential around 0.9 V, 100 ohm each side, with a slow sine of 50 mV peak
+* Near 0.15 FS at every corner the ones density sits near 0.6, so the loop takes both
+* bits on both cosine directions after both a repeated and a changed bit within a few
+* clocks. On a steady input the loop locked in some seeds into a pattern that put every
+* changed plus bit on one cosine direction; the sine, at fs/23, moves the pattern's phase
+* against the divider, and tools/dac_fit.py takes its charge from the input's mean over
+* each step.
+Vinp inp_source 0 sin(0.975 0.025 {1/(23*ts)} 0 0 0)
+Vinn inn_source 0 sin(0.825 0.025 {1/(23*ts)} 0 0 180)
 Rinp inp_source inp 100
 Rinn inn_source inn 100
 Vtest test 0 0
@@ -50,7 +56,7 @@ xdut vdd 0 vref ibias clk inp inn test bs macsig
 .tran 0.125n {cycles*ts} 0 0.25n
 
 .control
-save v(vdd) v(vref_nominal) v(xdut.strobe) v(xdut.vr) v(xdut.p) v(xdut.n) v(xdut.y1p) v(xdut.y1n)
+save v(vdd) v(vref_nominal) v(inp) v(inn) v(xdut.strobe) v(xdut.vr) v(xdut.p) v(xdut.n) v(xdut.y1p) v(xdut.y1n)
 run
 
 * Resample on the 0.125 ns grid for indexing
@@ -61,10 +67,11 @@ let strobe_wave = v(xdut.strobe)
 let supply = v(vdd)
 let vref_wave = v(vref_nominal)
 let settle_wave = 0*v(vdd) + settle
-linearize y1 vr_level joined strobe_wave supply vref_wave settle_wave
+let input_wave = v(inp) - v(inn)
+linearize y1 vr_level joined strobe_wave supply vref_wave settle_wave input_wave
 
 * The waveforms that tools/dac_fit.py takes the steps from
-wrdata dac_waves.txt y1 vr_level joined supply vref_wave settle_wave
+wrdata dac_waves.txt y1 vr_level joined supply vref_wave settle_wave input_wave
 
 * Strobe delay after the clock falling edge
 meas tran vdd_end find supply at=0.7u

@@ -25,6 +25,7 @@ def write_waves(folder, bits, charge, difference, repeat, leak, settle=4):
     # so its level before the rejoin is low in even clocks
     joined = np.where((phase > 0.75e-9) & (phase < 5.5e-9), 0.0, VDD)
     vr = np.where(clock % 2 == 0, 0.0, VREF)
+    vin = 0.15 + 0.05 * np.sin(2 * np.pi * time / (23 * CLOCK))
     y1 = np.zeros(samples)
     level = 0.0
     for k in range(len(bits) - 1):
@@ -33,14 +34,15 @@ def write_waves(folder, bits, charge, difference, repeat, leak, settle=4):
         direction = 1 if k % 2 == 0 else -1
         repeated = 1 if k > 0 and bits[k] == bits[k - 1] else 0
         size = bits[k] * (charge + difference * direction + repeat * repeated) + 1e-3 * direction
+        size += 0.02 * float(np.mean(vin[start:stop]))
         # The step comes one sample after its start, so its mean level is nearly the level after it,
         # and the leak takes that level: size_with_leak = size - leak * (level + size_with_leak)
         step = (size - leak * level) / (1 + leak)
         y1[start + 1:] = level + step
         level += step
-    columns = [y1, vr, joined, np.full(samples, VDD), np.full(samples, VREF), np.full(samples, float(settle))]
+    columns = [y1, vr, joined, np.full(samples, VDD), np.full(samples, VREF), np.full(samples, float(settle)), vin]
     data = np.column_stack([time] + [value for column in columns for value in (time, column)])
-    np.savetxt(Path(folder) / "dac_waves.txt", data[:, [0] + list(range(2, 13))])
+    np.savetxt(Path(folder) / "dac_waves.txt", data[:, [0] + list(range(2, 15))])
 
 
 def pattern(count, seed=3):
@@ -75,6 +77,18 @@ def test_alternating_bits_cannot_separate_the_half_periods(tmp_path):
     write_waves(tmp_path, [1, -1] * 20, 0.098, 0.0, 0.0, 0.0)
     with pytest.raises(dac_fit.FitError):
         dac_fit.fit(tmp_path)
+
+
+def test_one_outlying_step_is_weighted_down(tmp_path):
+    write_waves(tmp_path, pattern(40), 0.098, 0.098 * 0.0004, 0.0, 0.0)
+    path = tmp_path / "dac_waves.txt"
+    data = np.loadtxt(path)
+    # Move y1 by 0.5 mV from the middle of the run on, which makes one step 0.5 mV long
+    data[data[:, 0] > 20.6 * CLOCK, 1] += 5e-4
+    np.savetxt(path, data)
+    figures = dac_fit.fit(tmp_path)
+    assert figures["down_weighted_steps"] >= 1
+    assert figures["half_period_mismatch_pct"] == pytest.approx(0.08, abs=0.01)
 
 
 def test_missing_waves_fail(tmp_path):
