@@ -59,8 +59,9 @@ part that was not built yet stood in ``signoff/pending`` until it landed.
    * - R6
      - Seeded offset and DAC runs started from a railed first integrator, because OTA1 has no DC feedback.
      - Serious
-     - The offset comes from an operating point of int1_core in a fixture closed at DC. The DAC run starts
-       from a set state and uses a + - - + bit pattern.
+     - The offset comes from an operating point of int1_core in a fixture closed at DC. The DAC run first
+       started from a set state with a + - - + bit pattern; it now runs the whole loop on a slow input, whose
+       comparator holds both integrators in range (U1).
      - ``int1_offset_sigma`` and ``dac_half_period_mismatch``, each printing its starting output level.
    * - R7
      - The CPU time of CI did not fit 30 minutes on 8 cores.
@@ -263,7 +264,8 @@ Review of the model landing
 ---------------------------
 
 A reading of the whole transistor modulator's long records against the model found that BS did not always
-carry the bit that the loop had fed back.
+carry the bit that the loop had fed back, and a second draw of seeds put the half-period mismatch outside its
+row while the model took none of it.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +276,22 @@ carry the bit that the loop had fed back.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - U1
+     - The half-period mismatch m over a second draw of 30 seeds read -0.49 to +0.55% at mean and three
+       sigma (seed 7), outside the row's +-0.5%, with sigma 0.13 to 0.17% against the plan's 0.05%. The model
+       took m from the nominal dac run only, so ``model_sndr`` described a part with no half-period mismatch,
+       and at 0.45% it loses about 8 dB.
+     - Serious
+     - Most of that spread was the bench's. Its comparator took a bit pattern, so the second integrator ran out
+       of range and the DAC steps drifted inside the counted clocks, and two pairs of steps gave the figure.
+       The dac bench now runs the whole loop on a slow input and fits every counted step by least squares
+       (tools/dac_fit.py); the same seeds read m within 0.0125% over 28 and 48 counted steps (doc/failures.md).
+       A contribution table of every device's mismatch (``make dac-contributions``) places m's sigma, and
+       the design was not changed, since the draws hold +-0.15% at every corner (datasheet). The model bench
+       runs ten seeded dac runs at each corner and the model again with m at its nominal magnitude plus three
+       sigma.
+     - ``dac_half_period_budget`` (+-0.15%, 30 seeds at tt) and ``dac_half_period_nominal`` (+-0.05%, every
+       corner) in CI, and ``make dac-seeds`` at ss_cold and ff_hot; ``model_sndr_3sigma`` at every corner.
    * - U3
      - BS is not always the bit that the DAC delivered. A 4096-clock record at tt with a -6.3 dBFS sine read
        37.4 dB, and flipping the BS bit of clock 1568 (a 1 between two 0s) took it to 69.3 dB. No row compared

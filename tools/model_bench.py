@@ -18,6 +18,7 @@ ROOT = Path.cwd()
 MODEL_SOURCES = ["model/model_tb.sv", "model/macsig_model.sv"]
 OFFSET_SEEDS = 10
 MISMATCH_SEEDS = 10
+MISMATCH_CYCLES = 33        # the dac bench's 16 clocks of settling and 16 counted steps
 TONE_HZ = 78125.0
 JITTER_S = 40e-12
 SEEDS = 8
@@ -90,16 +91,21 @@ class Blocks:
         self.folder, self.header, self.netlist = environment()
         self.provided = netlist_files(self.netlist)
 
-    def deck(self, name, source, header):
-        """Write a deck in the run folder and return its path."""
+    def deck(self, name, source, header, params=None):
+        """Write a deck in the run folder, with some of its .param values replaced, and return its path."""
         body = inline(ROOT / source, self.provided)
+        for key, value in (params or {}).items():
+            pattern = re.compile(rf"(?i)^\.param\s+{key}\s*=.*$")
+            if not any(pattern.match(line) for line in body):
+                raise BenchError(f"{source} has no .param {key}")
+            body = [f".param {key} = {value}" if pattern.match(line) else line for line in body]
         title, body = body[0], body[1:]
         text = [title, f'.include "{header}"', f'.include "{self.netlist}"'] + body
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(text) + "\n")
         return path
 
-    def run(self, name, source, seed=None, minutes=20):
+    def run(self, name, source, seed=None, minutes=20, params=None):
         """Simulate one deck and return the figures that it prints."""
         header = self.header
         if seed is not None:
@@ -108,7 +114,7 @@ class Blocks:
             text = re.sub(r"(?m)^\.param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", text)
             text = re.sub(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
             header.write_text(text)
-        deck = self.deck(name, source, header)
+        deck = self.deck(name, source, header, params)
         log = deck.with_suffix(".log")
         progress(f"simulating {source} as {deck.name}")
         try:
@@ -167,9 +173,11 @@ def parameters(blocks):
         "steer_after_plateau_start_ns", "steer_before_plateau_end_ns", "steer_window_ns")
 
     # Half-period mismatch over seeded mismatch, for a part at three sigma
+    # Sixteen counted steps, which keep CI's CPU time down, gave the same sigma over 30 seeds at tt as 48
+    # (0.026%), each seed within 0.01% rms of its longer reading (doc/failures.md).
     mismatches = []
     for seed in range(1, MISMATCH_SEEDS + 1):
-        mismatches.append(dac_run(blocks, f"dac_{seed}", seed)["half_period_mismatch_pct"])
+        mismatches.append(dac_run(blocks, f"dac_{seed}", seed, MISMATCH_CYCLES)["half_period_mismatch_pct"])
     mismatch_sigma = float(np.std(mismatches, ddof=1))
     mismatch_3sigma = math.copysign(abs(mismatch) + 3 * mismatch_sigma, mismatch)
     plateau = (early + late + window) / 2
@@ -221,11 +229,11 @@ def parameters(blocks):
     return plusargs, figures
 
 
-def dac_run(blocks, name, seed=None):
+def dac_run(blocks, name, seed=None, cycles=None):
     """Run the dac bench and fit the steps that it wrote, as its post script does."""
     waves = blocks.folder / "dac_waves.txt"
     waves.unlink(missing_ok=True)
-    figures = blocks.run(name, "benches/dac.sp", seed=seed)
+    figures = blocks.run(name, "benches/dac.sp", seed=seed, params={"cycles": cycles} if cycles else None)
     try:
         figures.update(dac_fit.fit(blocks.folder))
     except dac_fit.FitError as error:

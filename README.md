@@ -100,11 +100,13 @@ one bit a line. It runs in Verilator for the long records and in Icarus for the 
 with the same bitstream in both.
 
 Two command benches feed it. tools/model_bench.py (bench `model`) makes the block runs at the corner through
-signoff's header and netlist, so the extracted core is used: benches/dac.sp, integrators_ac.sp, int1_loop.sp,
-int2_loop.sp, int1_static.sp, ten seeds of int1_offset.sp, int1_noise.sp, buffer_noise.sp and comparator.sp.
-It then runs the model on a -6 dBFS tone of that corner's full scale at 78.125 kHz for 16384 clocks after 256,
-over eight fixed seeds, and tools/sndr.py gives model.sndr_db (40 ps rms jitter), model.sndr_no_jitter_db and
-model.nrz_gap_db. tools/modulator_bench.py (bench `modulator`) runs the whole transistor modulator as before,
+signoff's header and netlist, so the extracted core is used: benches/dac.sp (its steps fitted by
+tools/dac_fit.py), ten seeds of dac.sp with 16 counted steps, integrators_ac.sp, int1_loop.sp, int2_loop.sp,
+int1_static.sp, ten seeds of int1_offset.sp, int1_noise.sp, buffer_noise.sp and comparator.sp. It then runs
+the model on a -6 dBFS tone of that corner's full scale at 78.125 kHz for 16384 clocks after 256, over eight
+fixed seeds, and tools/sndr.py gives model.sndr_db (40 ps rms jitter, the nominal half-period mismatch m),
+model.sndr_3sigma_db (the same with m at its nominal magnitude plus three sigma of the ten seeds),
+model.sndr_no_jitter_db and model.nrz_gap_db. tools/modulator_bench.py (bench `modulator`) runs the whole transistor modulator as before,
 makes the same block runs, runs the model at +0.25 FS for the same 256 clocks without noise, jitter or offset,
 and prints modulator.density_difference beside ones_density and power_mw.
 
@@ -181,17 +183,11 @@ again on the mended clock generator, whose equaliser reaches the rail. The
 stretch row of 72 dB without jitter is missed at every corner, because the loop is quantization-limited near
 70 dB at -6 dBFS (design review M4).
 
-Two figures read differently from what they seem to say. The start-up figure at ff_hot rose from 0.10 to
+One figure reads differently from what it seems to say. The start-up figure at ff_hot rose from 0.10 to
 1.63 us when the whole-modulator decks took the 0.5 ns step cap: the last window to close there is OTA2's
 output common mode against 50 mV of its own mean over the last 0.5 us (cm2_us in the run log), which moves with
 the loop's state, as OTA1's did in the start-up failure of doc/failures.md, so the figure is met but is not a
-start-up time; this was not looked into further. The dac figures (coefficient, half-period mismatch, repeat
-charge) are read while the dac bench's second integrator leaves its range: its comparator takes a bit
-pattern, not y2, and OTA2's outputs sit at the rails from about the 20th of its 24 clocks, which moves each
-DAC1 step by about 0.7% inside the counted clocks. A bench that holds y2 in range read -2.20, -1.85 and -2.76% of
-coefficient and -0.14, -0.15 and -0.23% of half-period mismatch at tt, ss_cold and ff_hot without mismatch,
-but it was not kept, because the seeds moved it out of range again (doc/failures.md); signoff/pending lists
-it.
+start-up time; this was not looked into further.
 
 The schematic figures of the two rows that the specification sets on the schematic, from
 `signoff sim signoff/macsig.toml modulator int1_offset --schematic --corner tt` on an earlier commit with the
@@ -317,6 +313,8 @@ with its reason.
 | `make logic`, `make flow` | Runs the test-mode logic's Icarus benches, or its OpenROAD flow |
 | `make blocks` | Runs the block benches of benches/blocks.toml at the corners and the crossings |
 | `make crossings` | Runs the whole modulator at the four crossings and at tt with three mismatch seeds |
+| `make dac-seeds` | Runs the dac bench's 30 mismatch seeds at ss_cold and ff_hot (CI runs them at tt) into build/dac_seeds |
+| `make dac-contributions` | Shifts each of the modulator's transistors, poly resistors and MIM capacitors by its mismatch in turn, with the dac bench's bits replayed, and tabulates the change of the half-period mismatch into build/dac_contributions (about 550 runs, several CPU-hours) |
 | `make plots` | Redraws the layout picture, the model's plots from doc/sweeps/ and the cosine plot from `make drive-shapes` |
 | `signoff sim signoff/macsig.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 

@@ -202,27 +202,40 @@ arguments). The whole-modulator decks now cap the step at 0.5 ns, which cost abo
 run side by side, and the rows bs_against_dac and testmode_bs_against_dac count every clock where BS and the
 steering part.
 
-**The DAC bench runs its second integrator out of range, and its figures move with it (open).** The
-bench's comparator takes a bit pattern, not y2, so nothing holds the second integrator. The cosine starts from
-the filters' mean, so its first transition moves half a step, and the pattern then walks y1 around +49 mV
-instead of zero. The second integrator ramps on that mean: in a copy of the dac deck at tt run for 48 clocks
-with y2 saved (not kept), y2 reached 1.0 V differential by the 12th clock and OTA2's outputs sat at 1.66 V and
-0.03 V from the 20th. DAC2's top plates then leave its virtual ground, VR and VRB see another load, and every
-DAC1 step moved by about 0.7% between the 14th and the 22nd clock, inside the counted clocks of the 24-clock
-run: at tt the coefficient read -1.91% over clocks 14 to 22 and -1.66% over 38 to 46. A start of the buffer
-inputs at their settled charge alone (their departure from VREF/2 read in a first short run and started the
-other way) changed none of that: -2.22% over clocks 2 to 10, -1.93% over 14 to 22 and -1.65% over 38 to 46. A first run of six clocks that starts the filters
-and buffer inputs on a plateau, at the same phase of the divider, makes the first transition a whole step:
-y1 then walks around zero, y2 stays within -0.60 to +0.53 V, and runs of 16 and 48 clocks agree within 0.05%
-on the coefficient and 0.04% on the half-period mismatch at tt, ss_cold and ff_hot, where they read -2.20,
--1.85 and -2.76% and -0.14, -0.15 and -0.23% (`signoff sim signoff/macsig.toml dac --corner C --samples 0`
-on that deck with cycles=16 and first=6, and cycles=48 and first=38). Over 30 seeds at tt, though, the
-offsets moved the walk off zero again in some seeds, y2 reached 1.68 V, and the half-period mismatch read
--1.20 to +0.83% at mean and three sigma (`signoff sim signoff/macsig.toml dac --corner tt` on that deck).
-A hold of y2 beyond +-0.6 V through the bench's comparator, added to that deck, kept the nominal run at
--2.22% but broke the pattern in 6 of 30 seeds, which then read no figure. Neither deck was kept, and the bench
-stays as it was. Holding y2 in range over the seeds without breaking the pattern is the next step, and
-signoff/pending lists it.
+**The DAC bench read the half-period mismatch from its own drift, not the circuit's.** The bench's comparator
+took a bit pattern, not y2, so nothing held the second integrator. The cosine started from the filters'
+mean, so its first transition moved half a step, and the pattern then walked y1 around +49 mV instead of
+zero. The second integrator ramped on that mean: in a copy of the dac deck at tt run for 48 clocks with y2
+saved (not kept), y2 reached 1.0 V differential by the 12th clock and OTA2's outputs sat at 1.66 V and 0.03 V
+from the 20th, and every DAC1 step moved by about 0.7% between the 14th and the 22nd clock, inside the counted
+clocks. The figure then rested on two pairs of steps. A settled start on a plateau held y2 in range at
+nominal but not over 30 seeds (-1.20 to +0.83% at mean and three sigma), and a hold of y2 through the
+bench's comparator broke the pattern in 6 of 30 seeds. On a second draw of 30 seeds (seed 7) the old bench
+read -0.49 to +0.55%, and the same seeds, run as the whole modulator on a DC input, read much less: the widest
+seed (+0.59% on the old bench) read -0.012 to +0.022% over windows of 16 to 56 steps, and the seeds that read
+-0.24%, +0.24% and -0.20% read +0.027 to 0.039%, +0.029 to 0.039% and +0.021 to 0.029% (copies of the deck
+on a 0.25 V input, run for 64 clocks, not kept). Most of the old figure's spread was the bench's. Its repeat figure also took the
+integrator's leak: a step after a repeat starts farther from zero, where OTA1's finite gain and R_2 take
+about 0.2% of the level a clock, and the old sort read that as offset charge.
+
+The bench now runs the whole modulator on a DC input of 0.15 V differential, so the loop's own comparator
+holds both integrators in range over every seed's offsets. tools/dac_fit.py (its post script) takes every
+step of y1 from just before one rejoin to just before the next, after 12 clocks of settling, and fits the 28
+counted steps by least squares to the bit, the bit times the cosine's direction (the half-period mismatch),
+the bit after a repeat (the repeat charge), a constant, the direction alone and the step's mean level (the
+leak). The fit leaves 10 to 57 uV rms of steps near 97 mV. With the leak taken out, the coefficient reads
+-2.25, -1.84 and -2.83% at tt, ss_cold and ff_hot, against -1.91, -1.74 and -2.35% from the old sort; the
+repeat charge reads -0.035 to +0.046% at mean and three sigma over the CI's seeds, against -0.34 to +0.22%.
+Two seeds of 30 needed gmin stepping for their operating point and their cosine started four clocks late,
+which is why the count starts at the 12th clock.
+
+How precisely the bench reads m: the same 30 seeds (the CI's draw) at 41 clocks and at 61 clocks, 28 and 48
+counted steps, agree within 0.0125% (0.0041% rms), and read -0.060 to +0.096% and -0.061 to +0.098% at mean
+and three sigma (`signoff sim signoff/macsig.toml dac --corner tt --samples 30`, and the same with
+`--at cycles=61`, deck and fit of commit 42397ac). A sawtooth of 1 mV in series with VR, dropping inside each
+steering window and climbing back between them, which gives each array's rising step 1 mV more than its
+falling one, moved the fitted m by +0.086%, and one of -2 mV by -0.167%, against about 0.1% a millivolt
+expected (copies of the deck at tt, not kept).
 
 **A repeat figure taken from strobe to strobe held the transition's settling.** The residue of a step still
 settling at the next strobe adds the last bit to the next step, which reads as a repeat difference of 0.17% at
