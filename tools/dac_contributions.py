@@ -4,12 +4,14 @@
 A command bench (benches/blocks.toml, `make dac-contributions`). At the corner that
 signoff hands it, with no mismatch drawn:
 
-1. The dac bench (benches/dac.sp) runs as it is, and the sign of y2 at each strobe
-   gives the loop's bits.
+1. The dac bench (benches/dac.sp) runs as it is, and the comparator's output half a
+   clock after each strobe gives the loop's bits. (The sign of y2 at the strobe is not
+   enough: on a few millivolts the comparator can decide the other way.)
 2. A replay deck is the same bench with the comparator fed those bits (a +-50 mV step
-   half a clock after each strobe) instead of y2, so that a shifted device changes the
-   charge of the DAC steps but not the pattern of bits that the fit sorts. With the bits
-   fixed the fit needs fewer steps, so the replay runs 29 clocks, 16 of them counted.
+   half a clock after each strobe) instead of y2 after its first eight clocks, so that a
+   shifted device changes the charge of the DAC steps but not the pattern of bits that
+   the fit sorts. With the bits
+   fixed the fit needs fewer steps, so the replay runs 33 clocks, 16 of them counted.
 3. For every transistor, poly resistor and MIM capacitor in the modulator, the replay
    deck runs once with that device shifted by SHIFT_SIGMA of its own mismatch: the
    threshold by delvto, sigma = the kit's matching constant / sqrt(W L mult), a
@@ -45,7 +47,8 @@ ROOT = Path.cwd()
 SOURCE = "benches/dac.sp"
 SHIFT_SIGMA = float(os.environ.get("CONTRIBUTION_SHIFT", "3"))
 REPLAY_V = 0.05
-REPLAY_CYCLES = 29          # the bench's 12 clocks of settling and 16 counted steps
+REPLAY_CYCLES = 33          # the bench's 16 clocks of settling and 16 counted steps
+REPLAY_FROM = 8             # clocks that the loop decides itself before the recorded bits take over
 CLOCK_S = 31.25e-9
 
 # The kit's matching constants (models_global.spice and the special cells' mismatch files)
@@ -235,18 +238,26 @@ class Bench:
 
 
 def nominal_bits(bench):
-    """Run the bench as it is, with y2 and the strobe written, and return the strobe times and bits."""
+    """Run the bench as it is, with y2, Q and the strobe written, and return the strobe times and bits."""
     body = list(bench.body)
     index = next(i for i, line in enumerate(body) if line.strip() == "run")
-    body[index - 1] = body[index - 1] + " v(xdut.y2p) v(xdut.y2n)"
+    body[index - 1] = body[index - 1] + " v(xdut.y2p) v(xdut.y2n) v(xdut.q)"
     body[index + 1:index + 1] = ["let y2_wave = v(xdut.y2p) - v(xdut.y2n)", "let strobe_raw = v(xdut.strobe)",
-                                 "linearize y2_wave strobe_raw", "wrdata bits_source.txt y2_wave strobe_raw",
-                                 "setplot tran1"]
+                                 "let decision_raw = v(xdut.q)", "linearize y2_wave strobe_raw decision_raw",
+                                 "wrdata bits_source.txt y2_wave strobe_raw decision_raw", "setplot tran1"]
     figures = bench.run("nominal", body)
     data = np.loadtxt(bench.folder / "nominal" / "bits_source.txt")
-    time, y2, strobe = data[:, 0], data[:, 1], data[:, 3]
+    time, y2, strobe, decision = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     rises = np.where((strobe[:-1] < bench.vdd / 2) & (strobe[1:] >= bench.vdd / 2))[0]
-    return figures, time[rises], np.sign(y2[rises]), np.abs(y2[rises])
+    rises = rises[time[rises] + CLOCK_S / 2 < time[-1]]
+    later = np.searchsorted(time, time[rises] + CLOCK_S / 2)
+    high = decision[later] > bench.vdd / 2
+    # Q follows the sign of y2 wherever y2 is large; take the polarity from those strobes
+    clear = np.abs(y2[rises]) > 0.02
+    polarity = 1.0 if np.mean(high[clear] == (y2[rises][clear] > 0)) > 0.5 else -1.0
+    bits = np.where(high, polarity, -polarity)
+    disagree = int(np.sum(bits != np.sign(y2[rises])))
+    return figures, time[rises], bits, np.abs(y2[rises]), disagree
 
 
 def replay_body(bench, strobes, bits):
@@ -263,8 +274,12 @@ def replay_body(bench, strobes, bits):
         if words and words[0].lower() == ".subckt" and words[1].lower() == "macsig":
             inside = True
         if inside and words and words[0].lower() == "xcomparator":
-            line = "xcomparator VDD VSS REPLAYP REPLAYN STROBE Q QB comparator"
-            body += [line, "Vreplay_cm REPLAYN VSS 0.9", f"Vreplay REPLAYP REPLAYN pwl({pwl})"]
+            # The loop decides its own bits for the first REPLAY_FROM clocks, so y1 and y2 start where the
+            # loop's did (a first bit that the start decides otherwise leaves y1 a whole step off for good),
+            # and the recorded bits take over after that.
+            body += ["xcomparator VDD VSS REPLAYP REPLAYN STROBE Q QB comparator",
+                     "Vreplay_cm REPLAYN VSS 0.9", f"Vrecorded RECORDED VSS pwl({pwl})",
+                     f"Breplay REPLAYP REPLAYN V = time < {REPLAY_FROM * CLOCK_S:.4e} ? V(Y2P, Y2N) : V(RECORDED)"]
             continue
         if words and words[0].lower() == ".ends":
             inside = False
@@ -282,8 +297,9 @@ def main():
         if not found:
             raise ContributionError("no device found under xdut")
         progress(f"{len(found)} devices")
-        loop, strobes, bits, margins = nominal_bits(bench)
-        progress(f"loop: m {loop['half_period_mismatch_pct']:+.4f}%, smallest |y2| at a strobe {1e3 * margins.min():.2f} mV")
+        loop, strobes, bits, margins, disagree = nominal_bits(bench)
+        progress(f"loop: m {loop['half_period_mismatch_pct']:+.4f}%, smallest |y2| at a strobe {1e3 * margins.min():.2f} mV,"
+                 f" {disagree} decisions against the sign of y2")
         body = replay_body(bench, strobes, bits)
         reference = bench.run("replay", body)
         jobs = int(os.environ.get("CONTRIBUTION_JOBS", os.cpu_count() or 1))

@@ -34,7 +34,6 @@ GRID_S = 0.125e-9
 BEFORE_REJOIN = 4          # samples before the rejoin, 0.5 ns
 HUBER_K = 2.5
 HUBER_ROUNDS = 10
-MIN_GROUP = 1              # steps of each bit and direction after a changed bit, and repeats
 
 
 class FitError(RuntimeError):
@@ -81,8 +80,8 @@ def fit(folder, unit_ratio=0.05):
         groups[key] = groups.get(key, 0) + 1
     changed = [groups.get((bit, direction, 0), 0) for bit in (1, -1) for direction in (1, -1)]
     repeated = sum(count for (bit, direction, repeat), count in groups.items() if repeat)
-    if min(changed) < MIN_GROUP or repeated < MIN_GROUP:
-        raise FitError(f"the loop gave too few steps of some kind: changed {changed}, repeated {repeated}")
+    # A loop locked into one phase against the divider gives the bit and the bit times the
+    # direction the same column, which the rank check below refuses; one empty group alone does not.
     design = np.array([[row["bit"], row["bit"] * row["direction"], row["bit"] * row["repeat"], 1.0,
                         row["direction"], row["mean_level"], row["mean_input"], row["input_change"]]
                        for row in counted])
