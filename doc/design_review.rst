@@ -286,10 +286,14 @@ row while the model took none of it.
        of range and the DAC steps drifted inside the counted clocks, and two pairs of steps gave the figure.
        The dac bench now runs the whole loop on a slow input and fits every counted step by least squares
        (tools/dac_fit.py); the same seeds read m within 0.0125% over 28 and 48 counted steps (doc/failures.md).
-       A contribution table of every device's mismatch (``make dac-contributions``) places m's sigma, and
-       the design was not changed, since the draws hold +-0.15% at every corner (datasheet). The model bench
-       runs ten seeded dac runs at each corner and the model again with m at its nominal magnitude plus three
-       sigma.
+       The draws then hold +-0.15% at tt (-0.065 to +0.101%, and -0.060 to +0.084% on seed 7) and ss_cold
+       (-0.058 to +0.070%), but not at ff_hot (-0.104 to +0.178%), where two seeds read +0.21% and +0.12%;
+       switching the mismatch off block by block puts those in the clock generator's timing, and two more
+       window stages took one of them to +0.046% but cost the plateau margin at ss_cold, so that mend is not
+       built (signoff/pending). The contribution table of single shifts (``make dac-contributions``) is
+       limited by the bench's scatter of about 0.016% between replays and does not resolve m's sigma. The
+       model bench runs ten seeded dac runs at each corner and the model again with m at its nominal magnitude
+       plus three sigma.
      - ``dac_half_period_budget`` (+-0.15%, 30 seeds at tt) and ``dac_half_period_nominal`` (+-0.05%, every
        corner) in CI, and ``make dac-seeds`` at ss_cold and ff_hot; ``model_sndr_3sigma`` at every corner.
    * - U3

@@ -133,6 +133,18 @@ it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 
 | Cosine buffers' folded plateau noise | 4.4 uV | 4.0 uV | 5.4 uV | buffer_noise |
 | Comparator decision for 1 mV | 0.63 ns | 1.11 ns | 0.50 ns | comparator |
 
+**A part at three sigma of m.** The model bench also runs the dac bench on ten mismatch seeds at the corner
+(seeds 1 to 10, 16 counted steps each; on the CI's 30 seeds at tt, 16 counted steps gave the same sigma as 48),
+and runs the model again with m at its nominal magnitude plus three sigma of those ten. model_sndr keeps m at
+the nominal run's figure, so it describes a part with no mismatch drawn; model.sndr_3sigma_db describes a
+part whose half-period mismatch sits at three sigma, with OTA1's offset at three sigma as in both.
+
+MODEL_3SIGMA_TABLE
+
+The full scale follows R_in C_dac1, so the loop's coefficients at ss_cold and ff_hot sit away from the
+typical ones, which costs the model about 2 dB there; the full-scale trim is not built yet, and these are the
+figures before it.
+
 ![Output spectrum of the model](model_spectrum.png)
 
 The sweeps below were made by `make model-sweeps` on commit 9218e21 at the typical corner's block parameters
@@ -163,6 +175,98 @@ why the SNDR at -40 dBFS sits below the 1 dB/dB line.
 | Mismatch m | 0 | 0.05% | 0.1% | 0.2% | 0.3% | 0.4% | 0.5% |
 |---|---|---|---|---|---|---|---|
 | SNDR, dB | 70.5 | 69.8 | 68.1 | 65.9 | 63.6 | 61.4 | 59.7 |
+
+## Half-period mismatch
+
+The half-period mismatch m is the charge of a step whose cosine rises against one whose cosine falls, for the
+same bit. The steering is the bit XOR the divider's phase, so it is also the charge of an array joined through
+P against one joined through N. It multiplies the bitstream by (-1)^k and folds the quantization noise near
+fs/2 into the band (design review R3, M3 and U1).
+
+**How it is read.** benches/dac.sp runs the whole modulator on 0.15 V differential with a 50 mV sine at fs/23,
+so the loop's own comparator holds both integrators, and tools/dac_fit.py fits the 28 steps of y1 after the
+first 16 clocks by least squares: the bit, the bit times the cosine's direction (m), the bit after a repeat
+(the repeat charge), a constant, the direction alone, the step's mean level (OTA1's finite gain and R_2), and
+the input's mean and change over the step, with weights against single outlying steps. On the CI's 30 seeds,
+runs of 28 and 48 counted steps agree within 0.0125% (0.0041% rms), which is the precision of one reading
+(doc/failures.md gives that run and the earlier bench, whose pattern walked the second integrator out of
+range).
+
+| m, extracted core | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| No mismatch drawn (dac_half_period_nominal, the project's own) | +-0.05% | +0.024% | +0.012% | +0.033% |
+| 30 seeds: mean, sigma | | +0.018%, 0.028% | +0.006%, 0.021% | +0.037%, 0.047% |
+| 30 seeds: mean +- 3 sigma (dac_half_period_budget, the project's own) | +-0.15% | -0.065 to +0.101% | -0.058 to +0.070% | -0.104 to +0.178%, missed |
+| 30 seeds: mean +- 3 sigma (dac_half_period_mismatch) | +-0.5% | as above | | |
+| Second draw of 30 seeds (seed 7): mean +- 3 sigma | | -0.060 to +0.084% (sigma 0.024%) | | |
+| Repeat charge, 30 seeds, mean +- 3 sigma (dac_repeat_charge, the project's own) | +-0.1% | -0.051 to +0.059%; -0.040 to +0.049% on seed 7 | -0.035 to +0.051% | -0.050 to +0.054% |
+
+The tt figures come from `signoff sim signoff/macsig.toml dac --corner tt --samples 30` and the same with
+`--seed 7` on commit 066b801, the same deck and fit as the CI run; ss_cold and ff_hot from `make dac-seeds` on
+commit 2a97f71. CI holds tt; the rows at ss_cold and ff_hot are recorded here, and ff_hot misses the project's
++-0.15% (signoff/pending).
+
+**Where the outliers at ff_hot come from.** Two seeds of the ff_hot draw, 30 and 5, read +0.21% and +0.12%
+(+0.19% and +0.12% over 48 counted steps), and their fit leaves 45 to 55 uV rms against 10 to 20 uV in the
+others. Each was run again with the kit's mismatch switched off inside one block (MC_MM_SWITCH set to 0 in that
+subcircuit; the other blocks keep their draws):
+
+| Mismatch removed from | Seed 30, m | Seed 5, m |
+|---|---|---|
+| nothing | +0.209% | +0.123% |
+| clock generator | +0.054% | +0.075% |
+| OTA1 | +0.191% | +0.065% |
+| second integrator | +0.180% | +0.081% |
+| cosine reference | +0.162% | +0.128% |
+| comparator | +0.164% | +0.136% |
+| first DAC array, R_in, bias | +0.189 to +0.209% | +0.105 to +0.159% |
+
+Within the clock generator of seed 30, removing the mismatch of any one family of its cells, the strobe path
+(clock buffers, replica drive and strobe driver), the window's slow stages, the inverters or the P and N
+drivers, takes m to -0.02 to +0.07%, that of the NOR gates to +0.11%, and that of the flip-flops, the XOR or
+the equaliser gate leaves it near +0.2% (copies of the ff_hot decks of commit 066b801). So the outliers come from the timing of the release and the rejoin, not from one device. Two more
+stages in the equaliser window (a copy of the clock generator, not kept) took seed 5 to +0.046% with 13 uV left
+by the fit, but move the rejoin about 2 ns later at ff_hot and more at ss_cold, where the rejoin already comes
+3.0 ns before the plateau ends. That mend is not built.
+
+**Contribution table.** `make dac-contributions` replays the dac bench's bits (the loop's own decisions for the
+first eight clocks, then the recorded ones) and shifts one device at a time. Shifts of +1 and -1 sigma of 24
+devices chosen from the matched groups, at tt (commit 2a97f71), give:
+
+| Device | Matched group | Kind, W/L (um) | Sigma | m change at +1 sigma | at -1 sigma | Odd part |
+|---|---|---|---|---|---|---|
+| xbias.xmc3 | bias | Vth 8/1 | 1.3 mV | +0.0112% | +0.0117% | -0.0002% |
+| xclock.xslice.x0 | clock generator (strobe, window and steering drivers) | Vth 0.65/0.15 | 32.2 mV | +0.0331% | +0.0002% | +0.0165% |
+| xclock.xstrobedriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0313% | +0.0110% | +0.0101% |
+| xclock.xretime.x11 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0019% | +0.0157% | -0.0069% |
+| xclock.xsteer.x0 | clock generator (strobe, window and steering drivers) | Vth 0.65/0.15 | 32.2 mV | -0.0066% | +0.0119% | -0.0093% |
+| xclock.xlate1.xn | clock generator (strobe, window and steering drivers) | Vth 0.42/1.5 | 7.4 mV | +0.0032% | +0.0165% | -0.0066% |
+| xclock.xconnect.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0201% | -0.0209% | +0.0205% |
+| xclock.xpdriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0290% | +0.0073% | +0.0109% |
+| xclock.xndriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0206% | +0.0065% | +0.0070% |
+| xcosine.xdivider.x24 | divider | Vth 0.64/0.15 | 17.8 mV | +0.0300% | -0.0029% | +0.0164% |
+| xcosine.xdrive_a.xmn | cosine drivers | Vth 10.4/0.15 | 3.9 mV | +0.0201% | -0.0151% | +0.0176% |
+| xcosine.xdrive_a.xmp | cosine drivers | Vth 12.8/0.15 | 4.2 mV | +0.0303% | +0.0287% | +0.0008% |
+| xcosine.xfilter_a1 | cosine filters and coupling capacitors | R 1.41/2.35 | 1.08% | +0.0143% | +0.0179% | -0.0018% |
+| xcosine.xcap_a1 | cosine filters and coupling capacitors | C 29.85/29.85 | 0.02% | +0.0098% | +0.0111% | -0.0006% |
+| xcosine.xcouple_a | cosine filters and coupling capacitors | C 14/14 | 0.03% | +0.0062% | +0.0072% | -0.0005% |
+| xcosine.xbuffer_a.xpair_p_in | buffer input pairs and tails | Vth 8/0.5 | 5.4 mV | +0.0067% | +0.0135% | -0.0034% |
+| xcosine.xbuffer_a.xpair_n_in | buffer input pairs and tails | Vth 4/0.5 | 3.9 mV | +0.0108% | +0.0234% | -0.0063% |
+| xcosine.xbuffer_a.xout_n | buffer output stages | Vth 10/0.15 | 4.0 mV | +0.0184% | +0.0228% | -0.0022% |
+| xcosine.xbuffer_a.xout_p | buffer output stages | Vth 20/0.35 | 4.1 mV | +0.0325% | +0.0371% | -0.0023% |
+| xcosine.xbuffer_b.xcasc_p2 | buffer folds and mirrors | Vth 16/0.5 | 3.9 mV | +0.0120% | +0.0093% | +0.0014% |
+| xint1.xcore.xota.x272 | OTA1 | Vth 5/1 | 1.6 mV | +0.0130% | +0.0117% | +0.0006% |
+| xint1.xcore.xarray.x30 | DAC1 steering gates | Vth 16/0.35 | 4.6 mV | +0.0034% | +0.0118% | -0.0042% |
+| xint1.xcore.xarray.x65 | equaliser | Vth 4/0.35 | 9.2 mV | +0.0150% | +0.0104% | +0.0023% |
+| xcomparator.xnandqb.x3 | comparator | Vth 0.65/0.15 | 32.2 mV | -0.0339% | -0.0199% | -0.0070% |
+
+The two shifts of a device should move m by equal and opposite amounts. They do not: their mean (the even
+part) is +0.012% over the 24 devices with 0.016% rms, the scatter of the bench between two replays of one part
+that differ by a small shift. That is as large as the seeds' sigma at tt (0.024 to 0.028%), so the odd parts
+above carry about 0.011% of that scatter each, and their root sum (0.043%) does not resolve m's sigma. A
+first table of all 550 devices at 3 sigma (commit 42397ac) read a root sum of 0.161%; its replay began with a
+bit that the loop had not taken and ran one step of y1 off the loop's level, and it is not used. Where m comes
+from is therefore given by the block attribution above, not by this table (signoff/pending).
 
 ## Transistors against the model
 

@@ -218,21 +218,34 @@ on a 0.25 V input, run for 64 clocks, not kept). Most of the old figure's spread
 integrator's leak: a step after a repeat starts farther from zero, where OTA1's finite gain and R_2 take
 about 0.2% of the level a clock, and the old sort read that as offset charge.
 
-The bench now runs the whole modulator on a DC input of 0.15 V differential, so the loop's own comparator
-holds both integrators in range over every seed's offsets. tools/dac_fit.py (its post script) takes every
-step of y1 from just before one rejoin to just before the next, after 12 clocks of settling, and fits the 28
-counted steps by least squares to the bit, the bit times the cosine's direction (the half-period mismatch),
-the bit after a repeat (the repeat charge), a constant, the direction alone and the step's mean level (the
-leak). The fit leaves 10 to 57 uV rms of steps near 97 mV. With the leak taken out, the coefficient reads
--2.25, -1.84 and -2.83% at tt, ss_cold and ff_hot, against -1.91, -1.74 and -2.35% from the old sort; the
-repeat charge reads -0.035 to +0.046% at mean and three sigma over the CI's seeds, against -0.34 to +0.22%.
-Two seeds of 30 needed gmin stepping for their operating point and their cosine started four clocks late,
-which is why the count starts at the 12th clock.
+The bench now runs the whole modulator on 0.15 V differential, so the loop's own comparator holds both
+integrators in range over every seed's offsets. tools/dac_fit.py (its post script) takes every step of y1 from
+just before one rejoin to just before the next and fits the counted steps by least squares to the bit, the bit
+times the cosine's direction (the half-period mismatch), the bit after a repeat (the repeat charge), a constant,
+the direction alone and the step's mean level (the leak). The fit leaves 10 to 57 uV rms of steps near 97 mV.
+With the leak taken out, the coefficient reads -2.25, -1.84 and -2.83% at tt, ss_cold and ff_hot, against
+-1.91, -1.74 and -2.35% from the old sort; the repeat charge reads -0.035 to +0.046% at mean and three sigma over
+the CI's seeds, against -0.34 to +0.22%.
+
+Three things then failed on the first draws at ss_cold and ff_hot (`make dac-seeds`, commit 42397ac deck with
+its DC input and 12 clocks of settling). In six seeds of 30 at ss_cold the operating point needed gmin stepping
+and, as in the tt seed whose start was traced, that leaves the bias of the cosine buffers off, so the cosine
+starts about four clocks late; the loop was still settling at the 12th clock. Their repeat charge read -0.21 to
++0.39%, and counting from the 16th clock brought them to +0.00 to +0.04%. In four seeds of 30 at ff_hot the loop locked into a pattern that put every changed
+plus bit on one cosine direction, and the fit could not separate the terms. And a decision on a few millivolts of
+y2 left single steps up to 0.5 mV off in some seeds. The bench now counts the 28 steps after the 16th clock, adds
+a sine of 50 mV peak at fs/23 to the input, which moves the pattern's phase against the divider, and fits the
+input's charge by its mean over each step and its change across the step (the integrator's lag of a few
+nanoseconds put 80 to 140 uV of the sine into the residual without that term), with Huber weights against
+single outlying steps. One empty group of changed steps is then accepted where the fit's rank holds.
 
 How precisely the bench reads m: the same 30 seeds (the CI's draw) at 41 clocks and at 61 clocks, 28 and 48
 counted steps, agree within 0.0125% (0.0041% rms), and read -0.060 to +0.096% and -0.061 to +0.098% at mean
 and three sigma (`signoff sim signoff/macsig.toml dac --corner tt --samples 30`, and the same with
-`--at cycles=61`, deck and fit of commit 42397ac). A sawtooth of 1 mV in series with VR, dropping inside each
+`--at cycles=61`, deck and fit of commit 42397ac). On the same 30 runs, the first 16 counted steps agree with
+48 within 0.027% (0.0097% rms) and give the same sigma, 0.026%, which is why the model bench's ten seeded runs
+count 16 steps. The present deck (sine on the input, counting from the 16th clock, commit 066b801) reads -0.065
+to +0.101% on the CI's draw and -0.060 to +0.084% on a second draw (seed 7). A sawtooth of 1 mV in series with VR, dropping inside each
 steering window and climbing back between them, which gives each array's rising step 1 mV more than its
 falling one, moved the fitted m by +0.086%, and one of -2 mV by -0.167%, against about 0.1% a millivolt
 expected (copies of the deck at tt, not kept).
