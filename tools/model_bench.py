@@ -162,8 +162,12 @@ def static_curve(folder):
     return table, 1 / slope
 
 
-def parameters(blocks):
-    """Run every block that the model takes, and return its plusargs and a table of figures."""
+def parameters(blocks, three_sigma=False):
+    """Run every block that the model takes, and return its plusargs and a table of figures.
+
+    With three_sigma, also run the dac bench on MISMATCH_SEEDS mismatch seeds and give m's sigma and
+    m at its nominal magnitude plus three sigma.
+    """
     figures = {}
 
     # DAC1 step, half-period mismatch, repeat charge and the steering against the plateau
@@ -175,11 +179,13 @@ def parameters(blocks):
     # Half-period mismatch over seeded mismatch, for a part at three sigma
     # Sixteen counted steps, which keep CI's CPU time down, gave the same sigma over 30 seeds at tt as 48
     # (0.026%), each seed within 0.01% rms of its longer reading (doc/failures.md).
-    mismatches = []
-    for seed in range(1, MISMATCH_SEEDS + 1):
-        mismatches.append(dac_run(blocks, f"dac_{seed}", seed, MISMATCH_CYCLES)["half_period_mismatch_pct"])
-    mismatch_sigma = float(np.std(mismatches, ddof=1))
-    mismatch_3sigma = math.copysign(abs(mismatch) + 3 * mismatch_sigma, mismatch)
+    if three_sigma:
+        mismatches = []
+        for seed in range(1, MISMATCH_SEEDS + 1):
+            mismatches.append(dac_run(blocks, f"dac_{seed}", seed, MISMATCH_CYCLES)["half_period_mismatch_pct"])
+        mismatch_sigma = float(np.std(mismatches, ddof=1))
+        figures.update(mismatch_sigma_pct=mismatch_sigma,
+                       mismatch_3sigma_pct=math.copysign(abs(mismatch) + 3 * mismatch_sigma, mismatch))
     plateau = (early + late + window) / 2
     skew = (early - late) / 2
     strobe = early - plateau
@@ -214,8 +220,7 @@ def parameters(blocks):
     # Comparator delay for a 1 mV input
     (decision,) = blocks.need(blocks.run("comparator", "benches/comparator.sp"), "comparator", "decision_ns")
 
-    figures.update(k1=k1, k2=k2, mismatch_pct=mismatch, mismatch_sigma_pct=mismatch_sigma,
-                   mismatch_3sigma_pct=mismatch_3sigma, repeat_charge_pct=repeated, tau1_ns=tau1, tau2_ns=tau2,
+    figures.update(k1=k1, k2=k2, mismatch_pct=mismatch, repeat_charge_pct=repeated, tau1_ns=tau1, tau2_ns=tau2,
                    ugf1_mhz=ugf1, ugf2_mhz=ugf2, gain1=gain1, gain2_db=gain2_db, offset_sigma_mv=offset_sigma,
                    noise_in_uv=noise_in, noise_ref_uv=noise_ref, plateau_ns=plateau, skew_ns=skew,
                    strobe_ns=strobe, decision_ns=decision)
@@ -300,29 +305,37 @@ def full_scale(plusargs):
 
 
 def main():
+    # With --three-sigma (bench model_3sigma) the bench also takes m's sigma over seeded dac runs and runs the
+    # model with m at its nominal magnitude plus three sigma; without it (bench model) it runs neither, so the
+    # planted R_2 fault, which reruns the model bench, does not rerun the seeded runs.
+    three_sigma = "--three-sigma" in sys.argv[1:]
     try:
         blocks = Blocks()
-        plusargs, figures = parameters(blocks)
+        plusargs, figures = parameters(blocks, three_sigma)
         model = Model(blocks.folder)
 
         # Tone at -6 dBFS of this corner's full scale, with and without jitter, then NRZ feedback
         scale = full_scale(plusargs)
         tone = {"in_amplitude": scale / 2, "in_hz": TONE_HZ}
         cbss = model.sndr("cbss", {**plusargs, **tone, "jitter": JITTER_S}, SEEDS)
-        part = {**plusargs, "mismatch": figures["mismatch_3sigma_pct"] / 100}
-        cbss_3sigma = model.sndr("cbss_3sigma", {**part, **tone, "jitter": JITTER_S}, SEEDS)
-        quiet = model.sndr("cbss_no_jitter", {**plusargs, **tone, "jitter": 0.0}, SEEDS)
-        nrz = model.sndr("nrz", {**plusargs, **tone, "jitter": JITTER_S, "nrz": 1}, SEEDS)
+        if three_sigma:
+            part = {**plusargs, "mismatch": figures["mismatch_3sigma_pct"] / 100}
+            cbss_3sigma = model.sndr("cbss_3sigma", {**part, **tone, "jitter": JITTER_S}, SEEDS)
+        else:
+            quiet = model.sndr("cbss_no_jitter", {**plusargs, **tone, "jitter": 0.0}, SEEDS)
+            nrz = model.sndr("nrz", {**plusargs, **tone, "jitter": JITTER_S, "nrz": 1}, SEEDS)
     except (BenchError, sndr.SndrError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     print_figures(figures)
     print_figures({"full_scale_v": scale, "tone_dbfs": cbss["tone_dbfs"], "band_bins": int(RECORD_CLOCKS * sndr.BAND_HZ / sndr.FS_HZ),
-                   "seeds": SEEDS, "sndr_nrz_db": nrz["sndr_db"]})
-    print_figures({"sndr_db": cbss["sndr_db"], "sndr_3sigma_db": cbss_3sigma["sndr_db"],
-                   "sndr_no_jitter_db": quiet["sndr_db"],
-                   "nrz_gap_db": cbss["sndr_db"] - nrz["sndr_db"]})
+                   "seeds": SEEDS})
+    if three_sigma:
+        print_figures({"sndr_db": cbss["sndr_db"], "sndr_3sigma_db": cbss_3sigma["sndr_db"]})
+    else:
+        print_figures({"sndr_nrz_db": nrz["sndr_db"], "sndr_db": cbss["sndr_db"], "sndr_no_jitter_db": quiet["sndr_db"],
+                       "nrz_gap_db": cbss["sndr_db"] - nrz["sndr_db"]})
     return 0
 
 

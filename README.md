@@ -41,7 +41,7 @@ about 4 ns (5 ns at ss_cold, 3.5 ns at ff_hot): P and N fall, EQ rises once both
 closes EQ falls before P or N rises again. The steering is decided inside the window and held back by one slow
 inverter, so it never moves while an array is joined. Every array therefore passes through the equaliser on
 every plateau, and OTA1's offset moves the same charge on every clock instead of only when a bit repeats. The
-window ends at least 5.5 ns before the plateau does at every corner (dac bench).
+window ends 6.5 ns before the plateau does at tt, 3.0 ns at ss_cold and 8.1 ns at ff_hot (dac bench).
 
 BS carries the bit that the steering delivers. The capture flip-flop takes the latch's output as the strobe
 falls, and the BS register takes it on the next CLK rising edge, 20 to 26 ns later at every corner and at 45%
@@ -147,13 +147,16 @@ figures with the model's parameters and sweeps.
 | testmode_bs_against_dac (the project's own), the same with TEST high | 0 | 0 of 128 | | | testmode |
 | equaliser_swing (the project's own), lowest EQ peak of VDD | 90% at least | 100.00% | 99.94% | 100.00% | modulator |
 | startup, 90% of VDD to settled | 2.0 us at most | 0.22 us | 0.45 us | 1.63 us | startup |
-| model_sndr, -6 dBFS, 40 ps rms jitter | 66 dB at least | 69.6 dB | 67.6 dB | 67.5 dB | model |
-| model_sndr_no_jitter (stretch) | 72 dB at least | 70.1 dB | 67.1 dB | 67.5 dB | model |
-| model_nrz_gap (stretch), CBSS minus NRZ at 40 ps | | 7.4 dB | 5.3 dB | 5.5 dB | model |
-| model_sndr_typical (the project's own, the R_2 fault's row) | 66 dB at least | 69.6 dB | | | model |
-| dac_coefficient, error from nominal | -3 to +3% | -1.91% | -1.74% | -2.35% | dac |
-| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.35 to +0.41% (mean 0.03%); a second draw (seed 7) read -0.49 to +0.55%, missed | | | dac |
-| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.34 to +0.22% (mean -0.06%), missed | | | dac |
+| model_sndr, -6 dBFS, 40 ps rms jitter | 66 dB at least | 69.0 dB | 68.6 dB | 68.0 dB | model |
+| model_sndr_3sigma (the project's own), the same with m at nominal plus 3 sigma of 10 seeds | 66 dB at least | 67.9 dB | 68.1 dB | 66.4 dB | model |
+| model_sndr_no_jitter (stretch) | 72 dB at least | 69.0 dB | 68.6 dB | 67.2 dB | model |
+| model_nrz_gap (stretch), CBSS minus NRZ at 40 ps | | 6.1 dB | 6.5 dB | 6.0 dB | model |
+| model_sndr_typical (the project's own, the R_2 fault's row) | 66 dB at least | 69.0 dB | | | model |
+| dac_coefficient, error from nominal | -3 to +3% | -2.25% | -1.84% | -2.84% | dac |
+| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.065 to +0.101% (mean 0.018%); a second draw (seed 7) read -0.060 to +0.084% | | | dac |
+| dac_half_period_budget (the project's own), the same | -0.15 to +0.15% | as above | -0.058 to +0.070% (make dac-seeds) | -0.104 to +0.178%, missed (make dac-seeds) | dac |
+| dac_half_period_nominal (the project's own), no mismatch drawn | -0.05 to +0.05% | +0.024% | +0.012% | +0.033% | dac |
+| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.051 to +0.059% (mean 0.004%); -0.040 to +0.049% on seed 7 | -0.035 to +0.051% (make dac-seeds) | -0.050 to +0.054% (make dac-seeds) | dac |
 | int1_offset_sigma, 30 seeds | 2 mV at most | 1.22 mV (1.10 mV on a second draw, seed 7) | | | int1_offset |
 | int1_charge_spread (the project's own) | 0.05% at most | 0.011% | 0.010% | 0.025% | int1_linearity |
 | int1_static_departure (the project's own) | 60 uV at most | 20 uV | 18 uV | 868 uV, missed | int1_linearity |
@@ -204,8 +207,8 @@ at least two counts of margin to their window. The same run printed these figure
 | Plateau half-width, smaller side | 9.2 ns | 7.7 ns | 9.7 ns | cosine_loop |
 | Plateau levels, high and low | 0.99936 V, 0.16 mV | 0.99946 V, 0.08 mV | 0.99928 V, 0.88 mV | cosine_loop |
 | Lag, CK rising to the VR mid-crossing | 7.4 ns | 8.3 ns | 6.8 ns | cosine_loop |
-| Release after the plateau's start, and rejoin before its end | 9.0, 6.6 ns | 9.8, 3.0 ns | 8.6, 8.4 ns | dac |
-| Half-period charge mismatch without mismatch draws | -0.03% | 0.11% | -0.05% | dac |
+| Release after the plateau's start, and rejoin before its end | 9.1, 6.5 ns | 10.0, 3.0 ns | 8.5, 8.1 ns | dac |
+| Half-period charge mismatch without mismatch draws | +0.024% | +0.012% | +0.033% | dac |
 | Model: R_in and OTA1 noise in the band, buffers' folded plateau noise | 24.0, 4.4 uV | 22.2, 4.0 uV | 25.6, 5.4 uV | model |
 | Model: OTA1 loaded gain, loop crossover | 79, 152 MHz | 95, 180 MHz | 64, 137 MHz | model |
 

@@ -11,7 +11,7 @@ areas and estimated wire loads), or the extracted layout. All transistor benches
 integrator's three drawn leaves extracted (parasitic capacitance) and the other blocks as schematics. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R
 and C). Unless stated otherwise the figures come from `signoff run signoff/macsig.toml` in a run of the CI script
-on a clean clone of commit 20d2fe5, and each can be repeated with
+on a clean clone of commit 3b44093, and each can be repeated with
 `signoff sim signoff/macsig.toml BENCH --corner C`.
 
 ## Block diagram
@@ -73,12 +73,15 @@ full-scale trim of R_in is not built, so a system that needs the absolute gain m
 | Clocks where BS differs from the delivered bit (the project's own) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | modulator, extracted core |
 | Lowest peak of the equaliser gate EQ, of VDD (the project's own) | 90% | 100.00% | 99.94% | 100.00% | modulator, extracted core |
 | Start-up, 90% of VDD to settled | 2.0 us | 0.22 us | 0.45 us | 1.63 us (OTA2's common mode, see below) | startup, extracted core |
-| Model SNDR, -6 dBFS, 40 ps rms jitter (model_sndr) | 66 dB | 69.6 dB | 67.6 dB | 67.5 dB | model |
-| Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 70.1 dB | 67.1 dB | 67.5 dB | model |
-| Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 7.4 dB | 5.3 dB | 5.5 dB | model |
-| DAC coefficient error | +-3% | -1.91% | -1.74% | -2.35% | dac, extracted core |
-| Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.35 to +0.41%; -0.49 to +0.55% on a second draw (seed 7), missed | | | dac, extracted core |
-| Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.34 to +0.22%, missed | | | dac, extracted core |
+| Model SNDR, -6 dBFS, 40 ps rms jitter (model_sndr) | 66 dB | 69.0 dB | 68.6 dB | 68.0 dB | model |
+| Model SNDR, the same with m at nominal plus 3 sigma (model_sndr_3sigma, the project's own) | 66 dB | 67.9 dB | 68.1 dB | 66.4 dB | model |
+| Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 69.0 dB | 68.6 dB | 67.2 dB | model |
+| Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 6.1 dB | 6.5 dB | 6.0 dB | model |
+| DAC coefficient error | +-3% | -2.25% | -1.84% | -2.84% | dac, extracted core |
+| Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.065 to +0.101%; -0.060 to +0.084% on a second draw (seed 7) | | | dac, extracted core |
+| The same held to the project's own budget (dac_half_period_budget) | +-0.15% | as above | -0.058 to +0.070% (make dac-seeds) | -0.104 to +0.178%, missed (make dac-seeds) | dac, extracted core |
+| Half-period mismatch with no mismatch drawn (the project's own) | +-0.05% | +0.024% | +0.012% | +0.033% | dac, extracted core |
+| Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.051 to +0.059%; -0.040 to +0.049% on seed 7 | -0.035 to +0.051% (make dac-seeds) | -0.050 to +0.054% (make dac-seeds) | dac, extracted core |
 | OTA1 input offset sigma, 30 seeds | 2 mV | 1.22 mV (1.10 mV on a second draw, seed 7) | | | int1_offset, extracted core |
 | DAC1 charge spread over the output range (the project's own) | 0.05% | 0.011% | 0.010% | 0.025% | int1_linearity, extracted core |
 | OTA1 static departure, input-referred (the project's own) | 60 uV | 20 uV | 18 uV | 868 uV, missed | int1_linearity, extracted core |
@@ -88,12 +91,12 @@ full-scale trim of R_in is not built, so a system that needs the absolute gain m
 | Ones density with TEST high, +FS driven (the project's own) | 0.48 to 0.52 | 0.500 | | | testmode, extracted core |
 | Clocks of the test-mode run where BS differs from the delivered bit (the project's own) | 0 | 0 of 128 | | | testmode, extracted core |
 
-The model's SNDR is quantization-limited near 70 dB at -6 dBFS, and the half-period mismatch m that the dac
-run reads at each corner (-0.03%, 0.11% and -0.05%) takes up to 2 dB of that (see the sweeps below). The
-dac run caps its time step at 0.25 ns, because with 1 ns steps the same runs read m at -0.17% and +0.18% at
-tt and ff_hot, which the model turned into 66.2 and 65.9 dB. The model's three SNDR figures at one corner
-scatter by about 1 dB between sets of seeds, which is why the run without jitter can read lower than the
-run with it.
+The model's SNDR is quantization-limited near 70 dB at -6 dBFS. The half-period mismatch m that the dac run
+reads at each corner without mismatch (+0.024%, +0.012% and +0.033%) costs little of that; a part at three sigma
+of m (0.12%, 0.08% and 0.13%) loses 1.1, 0.5 and 1.7 dB against the nominal part (section Half-period mismatch
+below). The dac run caps its time step at 0.25 ns, because with 1 ns steps the half-period figure followed the
+solver's step control (design review M1). The model's three SNDR figures at one corner scatter by about 1 dB
+between sets of seeds, which is why the run without jitter can read lower than the run with it.
 
 ## Model
 
@@ -120,12 +123,13 @@ it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
-| k1, DAC1 step over VREF (C_dac1/C_int1) | 0.04905 | 0.04913 | 0.04882 | dac |
-| Half-period mismatch m | -0.030% | 0.114% | -0.053% | dac |
-| Step after a repeated bit | -0.15% | -0.06% | -0.25% | dac |
-| Plateau half-width, steering edge from its centre | 10.2, 1.2 ns | 9.2, 3.4 ns | 10.6, 0.1 ns | dac |
+| k1, DAC1 step over VREF (C_dac1/C_int1) | 0.04888 | 0.04908 | 0.04858 | dac |
+| Half-period mismatch m | +0.024% | +0.012% | +0.033% | dac |
+| m's sigma over 10 seeds (16 counted steps), and m at nominal plus 3 sigma | 0.033%, 0.124% | 0.023%, 0.082% | 0.033%, 0.133% | dac, seeds 1 to 10 |
+| Step after a repeated bit | +0.004% | -0.008% | +0.000% | dac |
+| Plateau half-width, steering edge from its centre | 10.2, 1.3 ns | 9.3, 3.5 ns | 10.5, 0.2 ns | dac |
 | R_in C_int1, R_2 C_int2 | 325, 20.4 ns | 401, 25.5 ns | 259, 15.9 ns | integrators_ac |
-| k2, DAC2 step over VREF | 0.1188 | 0.1197 | 0.1175 | integrators_ac and dac |
+| k2, DAC2 step over VREF | 0.1184 | 0.1196 | 0.1169 | integrators_ac and dac |
 | OTA1 loaded gain, loop crossover | 79, 152 MHz | 95, 180 MHz | 64, 137 MHz | int1_static, int1_loop |
 | OTA2 loaded gain, loop crossover | 61.4 dB, 236 MHz | 60.6 dB, 266 MHz | 61.1 dB, 219 MHz | int2_loop |
 | OTA1 offset sigma, 10 seeds | 1.41 mV | 1.39 mV | 1.41 mV | int1_offset |
@@ -139,7 +143,17 @@ and runs the model again with m at its nominal magnitude plus three sigma of tho
 the nominal run's figure, so it describes a part with no mismatch drawn; model.sndr_3sigma_db describes a
 part whose half-period mismatch sits at three sigma, with OTA1's offset at three sigma as in both.
 
-MODEL_3SIGMA_TABLE
+| Corner | m, no mismatch drawn | m's sigma, 10 seeds | m at nominal plus 3 sigma | model_sndr (nominal part) | model.sndr_3sigma_db (part at 3 sigma) |
+|---|---|---|---|---|---|
+| tt | +0.024% | 0.033% | 0.124% | 69.0 dB | 67.9 dB |
+| ss_cold | +0.012% | 0.023% | 0.082% | 68.6 dB | 68.1 dB |
+| ff_hot | +0.033% | 0.033% | 0.133% | 68.0 dB | 66.4 dB |
+
+Ten seeds of 16 counted steps read a larger sigma at tt (0.033%) than the 30 seeds of 28 steps that CI holds
+(0.028%), partly the bench's own scatter, so the three-sigma part is taken on the safe side. At ff_hot the part
+at three sigma keeps 0.35 dB above 66 dB. The draw of 30 seeds at ff_hot (sigma 0.047%) would put that part
+near 0.17%, between the sweep's points of 0.1% and 0.2% (68.1 and 65.9 dB on the typical parameters, below),
+so on that draw the ff_hot part would likely read under 66 dB; the model was not run at that m.
 
 The full scale follows R_in C_dac1, so the loop's coefficients at ss_cold and ff_hot sit away from the
 typical ones, which costs the model about 2 dB there; the full-scale trim is not built yet, and these are the
@@ -367,8 +381,8 @@ has a gain of 2000.
 
 The plot is a transient of the cosine reference, the clock generator and the arrays at tt
 (`make drive-shapes`, schematic with the extracted first integrator). The arrays are let go at the strobe and
-joined again about 2.5 ns later. In the dac run that window starts 9.0 ns after the plateau does and ends
-9.0 ns before it at tt, and ends at least 5.6 ns before the plateau at every corner.
+joined again about 4.8 ns later. In the dac run that window starts 9.1 ns after the plateau does and ends
+6.5 ns before it at tt, and ends 3.0 ns before it at ss_cold and 8.1 ns before it at ff_hot.
 
 ## Power and start-up
 
@@ -434,8 +448,7 @@ circuits as now), the density at +0.25 FS is
 ## Limits not met
 
 signoff/pending lists every row that is not met, with its figure and the attempts made: OTA1's static
-departure at ff_hot, the repeat charge over seeds, the half-period mismatch on a second draw of seeds, and the
-fast, cold, low-passive crossing. It also lists the dac bench's second integrator, which leaves its range
-during the bench (so the dac figures above are read with OTA2 out of range from about the 20th clock;
-doc/failures.md), and the stretch row of 72 dB without jitter, which is printed and missed at every corner
-(70.1, 67.1 and 67.5 dB, model).
+departure at ff_hot, the fast, cold, low-passive crossing, the half-period mismatch at ff_hot against the
+project's budget of +-0.15% (-0.104 to +0.178%), the contribution table, which the bench's own scatter keeps
+from resolving m's sigma, and the stretch row of 72 dB without jitter, which is printed and missed at every
+corner (69.0, 68.6 and 67.2 dB, model).
