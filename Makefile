@@ -11,6 +11,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK_BENCHES := strobe comparator clockgen cosine_loop
 BLOCK_CORNERS := tt ss_cold ff_hot ss_cold_low_rc ss_hot_high_rc ff_cold_low_rc ff_hot_high_rc
 JOBS ?= $(shell nproc)
+# Sign-off runs at most four simulations at once: with eight side by side on this machine's eight cores a
+# dac run took 74 s of CPU in CI, against about 59 s with three at once, and CI went over its CPU budget.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
 comma := ,
 space := $(subst ,, )
 
@@ -60,7 +63,7 @@ check: extract
 	echo "== tests"; /usr/bin/python3 -m pytest -v tests || status=1; \
 	for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
