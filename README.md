@@ -99,15 +99,18 @@ with NRZ feedback moves the full step times dt/Ts at each edge instead. model/mo
 one bit a line. It runs in Verilator for the long records and in Icarus for the short ones and the logic bench,
 with the same bitstream in both.
 
-Two command benches feed it. tools/model_bench.py (bench `model`) makes the block runs at the corner through
+Three command benches feed it. tools/model_bench.py (bench `model`) makes the block runs at the corner through
 signoff's header and netlist, so the extracted core is used: benches/dac.sp (its steps fitted by
-tools/dac_fit.py), ten seeds of dac.sp with 16 counted steps, integrators_ac.sp, int1_loop.sp, int2_loop.sp,
-int1_static.sp, ten seeds of int1_offset.sp, int1_noise.sp, buffer_noise.sp and comparator.sp. It then runs
-the model on a -6 dBFS tone of that corner's full scale at 78.125 kHz for 16384 clocks after 256, over eight
-fixed seeds, and tools/sndr.py gives model.sndr_db (40 ps rms jitter, the nominal half-period mismatch m),
-model.sndr_3sigma_db (the same with m at its nominal magnitude plus three sigma of the ten seeds),
-model.sndr_no_jitter_db and model.nrz_gap_db. tools/modulator_bench.py (bench `modulator`) runs the whole transistor modulator as before,
-makes the same block runs, runs the model at +0.25 FS for the same 256 clocks without noise, jitter or offset,
+tools/dac_fit.py), integrators_ac.sp, int1_loop.sp, int2_loop.sp, int1_static.sp, ten seeds of
+int1_offset.sp, int1_noise.sp, buffer_noise.sp and comparator.sp. It then runs the model on a -6 dBFS tone of
+that corner's full scale at 78.125 kHz for 16384 clocks after 256, over eight fixed seeds, and tools/sndr.py
+gives model.sndr_db (40 ps rms jitter, the nominal half-period mismatch m), model.sndr_no_jitter_db and
+model.nrz_gap_db. The same script with --three-sigma (bench `model_3sigma`) makes the same block runs and ten
+seeds of dac.sp with 16 counted steps, and gives model_3sigma.sndr_3sigma_db, the same tone with m at its
+nominal magnitude plus three sigma of the ten seeds; a bench of its own keeps those runs out of the modulator
+bench and out of the planted R_2 fault, which reruns the model bench. tools/modulator_bench.py (bench
+`modulator`) runs the whole transistor modulator as before, makes the model bench's block runs, runs the model
+at +0.25 FS for the same 256 clocks without noise, jitter or offset,
 and prints modulator.density_difference beside ones_density and power_mw.
 
 tools/sndr.py windows a bitstream with a 4-term Blackman-Harris window, finds the tone in the band and gives
@@ -127,8 +130,8 @@ hold slack of each corner (bench `flow`). doc/testmode_layout.png shows the rout
 ## Results
 
 The rows below are the figures of `signoff run signoff/macsig.toml` in a run of the CI script on a clean clone
-of commit 20d2fe5 (`.ci/run` with an empty HOME and CI set, exit 0; later commits change documents and
-signoff/pending only; the run of f90ef4b before it gave the same figures). Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
+of commit 4255d71 (`.ci/run` with an empty HOME and CI set, exit 0); the run of 3b44093 before it gave the same
+figures, and the run of 04b959c after it (CPU time below) the same verdicts. Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
 with every failure on the pending list, and SIGNOFF PASS for signoff/core.toml. Every transistor bench
 simulates the first integrator's three leaves extracted from their layout (parasitic capacitance, fingers
 merged) and the other blocks as schematics with the kit's models, junction areas and estimated wire loads.
@@ -174,7 +177,7 @@ figures with the model's parameters and sweeps.
 | core_dm_pm (signoff/core.toml), OTA1's loop on the extracted leaves | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 
 The three planted faults of signoff/macsig.toml were caught in the same run: a tenth-length R_2 took
-model_sndr_typical to 37.1 dB at tt (the row that holds model_sndr's figure at tt alone, so the fault reruns
+model_sndr_typical to 36.4 dB at tt (the row that holds model_sndr's figure at tt alone, so the fault reruns
 one model bench, not three), an exclusive upper window edge gave one testbench failure, and the buffer's missing
 compensation took buffer_pm to -26.6 deg. The layout fault of signoff/core.toml was caught by LVS.
 

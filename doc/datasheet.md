@@ -11,7 +11,7 @@ areas and estimated wire loads), or the extracted layout. All transistor benches
 integrator's three drawn leaves extracted (parasitic capacitance) and the other blocks as schematics. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R
 and C). Unless stated otherwise the figures come from `signoff run signoff/macsig.toml` in a run of the CI script
-on a clean clone of commit 3b44093, and each can be repeated with
+on a clean clone of commit 3b44093 (the runs of 4255d71 and 04b959c gave the same figures), and each can be repeated with
 `signoff sim signoff/macsig.toml BENCH --corner C`.
 
 ## Block diagram
@@ -137,13 +137,13 @@ it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 
 | Cosine buffers' folded plateau noise | 4.4 uV | 4.0 uV | 5.4 uV | buffer_noise |
 | Comparator decision for 1 mV | 0.63 ns | 1.11 ns | 0.50 ns | comparator |
 
-**A part at three sigma of m.** The model bench also runs the dac bench on ten mismatch seeds at the corner
+**A part at three sigma of m.** A second model bench (model_3sigma) also runs the dac bench on ten mismatch seeds at the corner
 (seeds 1 to 10, 16 counted steps each; on the CI's 30 seeds at tt, 16 counted steps gave the same sigma as 48),
 and runs the model again with m at its nominal magnitude plus three sigma of those ten. model_sndr keeps m at
-the nominal run's figure, so it describes a part with no mismatch drawn; model.sndr_3sigma_db describes a
+the nominal run's figure, so it describes a part with no mismatch drawn; model_3sigma.sndr_3sigma_db describes a
 part whose half-period mismatch sits at three sigma, with OTA1's offset at three sigma as in both.
 
-| Corner | m, no mismatch drawn | m's sigma, 10 seeds | m at nominal plus 3 sigma | model_sndr (nominal part) | model.sndr_3sigma_db (part at 3 sigma) |
+| Corner | m, no mismatch drawn | m's sigma, 10 seeds | m at nominal plus 3 sigma | model_sndr (nominal part) | model_sndr_3sigma (part at 3 sigma) |
 |---|---|---|---|---|---|
 | tt | +0.024% | 0.033% | 0.124% | 69.0 dB | 67.9 dB |
 | ss_cold | +0.012% | 0.023% | 0.082% | 68.6 dB | 68.1 dB |

@@ -166,6 +166,14 @@ the last 0.5 us, keeps the 0.25% plateau and the 0.8 V swing windows, and prints
 apart. In the CI run of the changed bench, tt settled in 0.44 us, with the common mode of OTA2 the last to
 enter its window.
 
+**CI took 141 CPU-minutes once the model bench ran ten seeded dac runs.** The modulator bench takes its model
+parameters through the model bench's block runs, so it ran the ten seeded dac runs at each corner as well, and
+the planted R_2 fault, which reruns the model bench at tt, ran them once more (CI on a clean clone of commit
+3b44093: modulator 47.5, dac 36.5 and model 29.9 minutes of run folders). The seeded runs and the model at three
+sigma now form a bench of their own (model_3sigma), which took CI to 125.8 CPU-minutes (commit 4255d71). A dac
+run took 74 s of CPU there with eight simulations side by side on the eight cores, against about 59 s with three
+at once, so `make check` now runs sign-off with at most four at once.
+
 **Looser time-step control brought the wrong decisions back.** With trtol raised from 7 to 20 at reltol 1e-4,
 the whole modulator took 159 time points a clock instead of 262, and 8 of 40 decisions disagreed with the
 second integrator's sign, as at reltol 1e-3. The error lies in the step across the latch's regeneration, so
