@@ -54,9 +54,14 @@ xlate lateb VSS VSS VDD VDD late sky130_fd_sc_hd__inv_1
 xwindow strobeb late VSS VSS VDD VDD window sky130_fd_sc_hd__nor2_1
 
 * Break before make
-* P and N fall as the window opens but rise only two inverters after it closes,
-* and EQ needs both low, so the equaliser never joins the two virtual grounds.
-xholdb window VSS VSS VDD VDD holdb sky130_fd_sc_hd__inv_1
+* P and N fall as the window opens but rise only a slow stage and an inverter
+* after it closes, and EQ needs both low, so the equaliser never joins the two
+* virtual grounds. The slow stage lets the cosine buffers settle from the kick of
+* the equaliser's release before the arrays join: with two fast inverters the
+* arrays joined 0.7 ns after it at ff_hot, on VR and VRB still ringing by a few
+* millivolts, and the half-period mismatch of four seeds in 30 went to -0.07 to
+* +0.21% (doc/failures.md). It moves the make about 0.5 ns later at ff_hot.
+xholdb window VSS VSS VDD VDD holdb delay_stage
 xhold holdb VSS VSS VDD VDD hold sky130_fd_sc_hd__inv_1
 xconnect window hold VSS VSS VDD VDD connect sky130_fd_sc_hd__nor2_1
 xpbgate steerlate connect VSS VSS VDD VDD PB sky130_fd_sc_hd__nand2_2
