@@ -44,7 +44,7 @@ xsplit steerlateb VSS VSS VDD VDD steerlate sky130_fd_sc_hd__inv_1
 * three stages EQ peaked at 1.2 V in the whole modulator, the top plates kept
 * C_dac times the virtual-ground difference across every toggled bit, and the
 * SNDR lost about 5 dB. The make still comes 3 ns or more before VR leaves its
-* plateau at the three corners and the four crossings (6.6 ns at tt, dac bench).
+* plateau at the three corners and the four crossings (5.75 ns at tt, dac bench).
 xlate1 STROBE VSS VSS VDD VDD late1 delay_stage
 xlate2 late1 VSS VSS VDD VDD late2 delay_stage
 xlate3 late2 VSS VSS VDD VDD late3 delay_stage

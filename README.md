@@ -38,10 +38,11 @@ wires between them, and circuits/macsig.spice wires the cells together with esti
 Each DAC has two arrays, one on VR and one on VRB. P joins array A to one virtual ground and array B to the
 other, N swaps them, and EQ shorts the two top plates. At the strobe the clock generator opens a window of
 about 4 ns (5 ns at ss_cold, 3.5 ns at ff_hot): P and N fall, EQ rises once both are low, and when the window
-closes EQ falls before P or N rises again. The steering is decided inside the window and held back by one slow
+closes EQ falls and P or N rises again only a slow stage later, once the cosine buffers have settled from
+EQ's release. The steering is decided inside the window and held back by one slow
 inverter, so it never moves while an array is joined. Every array therefore passes through the equaliser on
 every plateau, and OTA1's offset moves the same charge on every clock instead of only when a bit repeats. The
-window ends 6.5 ns before the plateau does at tt, 3.0 ns at ss_cold and 8.1 ns at ff_hot (dac bench).
+arrays join again 5.75 ns before the plateau ends at tt, 3.0 ns at ss_cold and 7.6 ns at ff_hot (dac bench).
 
 BS carries the bit that the steering delivers. The capture flip-flop takes the latch's output as the strobe
 falls, and the BS register takes it on the next CLK rising edge, 20 to 26 ns later at every corner and at 45%

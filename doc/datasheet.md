@@ -77,11 +77,11 @@ full-scale trim of R_in is not built, so a system that needs the absolute gain m
 | Model SNDR, the same with m at nominal plus 3 sigma (model_sndr_3sigma, the project's own) | 66 dB | 67.9 dB | 68.1 dB | 66.4 dB | model |
 | Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 69.0 dB | 68.6 dB | 67.2 dB | model |
 | Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 6.1 dB | 6.5 dB | 6.0 dB | model |
-| DAC coefficient error | +-3% | -2.25% | -1.84% | -2.84% | dac, extracted core |
-| Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.065 to +0.101%; -0.060 to +0.084% on a second draw (seed 7) | | | dac, extracted core |
-| The same held to the project's own budget (dac_half_period_budget) | +-0.15% | as above | -0.058 to +0.070% (make dac-seeds) | -0.104 to +0.178%, missed (make dac-seeds) | dac, extracted core |
-| Half-period mismatch with no mismatch drawn (the project's own) | +-0.05% | +0.024% | +0.012% | +0.033% | dac, extracted core |
-| Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.051 to +0.059%; -0.040 to +0.049% on seed 7 | -0.035 to +0.051% (make dac-seeds) | -0.050 to +0.054% (make dac-seeds) | dac, extracted core |
+| DAC coefficient error | +-3% | -2.24% | -1.83% | -2.82% | dac, extracted core |
+| Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.048 to +0.089%; -0.057 to +0.082% on a second draw (seed 7) | | | dac, extracted core |
+| The same held to the project's own budget (dac_half_period_budget) | +-0.15% | as above | -0.057 to +0.071% (make dac-seeds) | -0.066 to +0.124% (make dac-seeds) | dac, extracted core |
+| Half-period mismatch with no mismatch drawn (the project's own) | +-0.05% | +0.008% | +0.011% | +0.036% | dac, extracted core |
+| Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% (make dac-seeds) | -0.051 to +0.049% (make dac-seeds) | dac, extracted core |
 | OTA1 input offset sigma, 30 seeds | 2 mV | 1.22 mV (1.10 mV on a second draw, seed 7) | | | int1_offset, extracted core |
 | DAC1 charge spread over the output range (the project's own) | 0.05% | 0.011% | 0.010% | 0.025% | int1_linearity, extracted core |
 | OTA1 static departure, input-referred (the project's own) | 60 uV | 20 uV | 18 uV | 868 uV, missed | int1_linearity, extracted core |
@@ -208,22 +208,24 @@ range).
 
 | m, extracted core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| No mismatch drawn (dac_half_period_nominal, the project's own) | +-0.05% | +0.024% | +0.012% | +0.033% |
-| 30 seeds: mean, sigma | | +0.018%, 0.028% | +0.006%, 0.021% | +0.037%, 0.047% |
-| 30 seeds: mean +- 3 sigma (dac_half_period_budget, the project's own) | +-0.15% | -0.065 to +0.101% | -0.058 to +0.070% | -0.104 to +0.178%, missed |
+| No mismatch drawn (dac_half_period_nominal, the project's own) | +-0.05% | +0.008% | +0.011% | +0.036% |
+| 30 seeds: mean, sigma | | +0.020%, 0.023% | +0.007%, 0.021% | +0.029%, 0.032% |
+| 30 seeds: mean +- 3 sigma (dac_half_period_budget, the project's own) | +-0.15% | -0.048 to +0.089% | -0.057 to +0.071% | -0.066 to +0.124% |
 | 30 seeds: mean +- 3 sigma (dac_half_period_mismatch) | +-0.5% | as above | | |
-| Second draw of 30 seeds (seed 7): mean +- 3 sigma | | -0.060 to +0.084% (sigma 0.024%) | | |
-| Repeat charge, 30 seeds, mean +- 3 sigma (dac_repeat_charge, the project's own) | +-0.1% | -0.051 to +0.059%; -0.040 to +0.049% on seed 7 | -0.035 to +0.051% | -0.050 to +0.054% |
+| Second draw of 30 seeds (seed 7): mean +- 3 sigma | | -0.057 to +0.082% (sigma 0.023%) | | |
+| Repeat charge, 30 seeds, mean +- 3 sigma (dac_repeat_charge, the project's own) | +-0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% | -0.051 to +0.049% |
+| Before the arrays' join was moved (commits 066b801 and 2a97f71), 30 seeds: mean +- 3 sigma | | -0.065 to +0.101% | -0.058 to +0.070% | -0.104 to +0.178% (sigma 0.047%) |
 
-The tt figures come from `signoff sim signoff/macsig.toml dac --corner tt --samples 30` and the same with
-`--seed 7` on commit 066b801, the same deck and fit as the CI run; ss_cold and ff_hot from `make dac-seeds` on
-commit 2a97f71. CI holds tt; the rows at ss_cold and ff_hot are recorded here, and ff_hot misses the project's
-+-0.15% (signoff/pending).
+The tt figures come from `signoff sim signoff/macsig.toml dac --corner tt` (CI's 30 seeds) and the same with
+`--seed 7`, ss_cold and ff_hot from `make dac-seeds`, all on commit 39ee080 with the same deck and fit as the
+CI run. CI holds tt; the rows at ss_cold and ff_hot are recorded here. At the four crossings the nominal m
+reads +0.023% (ss_cold_low_rc), +0.016% (ss_hot_high_rc), +0.038% (ff_cold_low_rc) and -0.002% (ff_hot_high_rc)
+(`signoff sim benches/blocks.toml dac`, the same commit).
 
-**Where the outliers at ff_hot come from.** Two seeds of the ff_hot draw, 30 and 5, read +0.21% and +0.12%
-(+0.19% and +0.12% over 48 counted steps), and their fit leaves 45 to 55 uV rms against 10 to 20 uV in the
-others. Each was run again with the kit's mismatch switched off inside one block (MC_MM_SWITCH set to 0 in that
-subcircuit; the other blocks keep their draws):
+**Where the outliers at ff_hot came from, and the mend.** Before the mend, four seeds of the ff_hot draw, 30,
+5, 28 and 11, read +0.21%, +0.12%, -0.065% and -0.038%, and their fit left 43 to 54 uV rms against 7 to 24 uV
+in the others, spread over every step. Seeds 30 and 5 were run again with the kit's mismatch switched off
+inside one block (MC_MM_SWITCH set to 0 in that subcircuit; the other blocks keep their draws):
 
 | Mismatch removed from | Seed 30, m | Seed 5, m |
 |---|---|---|
@@ -237,11 +239,19 @@ subcircuit; the other blocks keep their draws):
 
 Within the clock generator of seed 30, removing the mismatch of any one family of its cells, the strobe path
 (clock buffers, replica drive and strobe driver), the window's slow stages, the inverters or the P and N
-drivers, takes m to -0.02 to +0.07%, that of the NOR gates to +0.11%, and that of the flip-flops, the XOR or
-the equaliser gate leaves it near +0.2% (copies of the ff_hot decks of commit 066b801). So the outliers come from the timing of the release and the rejoin, not from one device. Two more
-stages in the equaliser window (a copy of the clock generator, not kept) took seed 5 to +0.046% with 13 uV left
-by the fit, but move the rejoin about 2 ns later at ff_hot and more at ss_cold, where the rejoin already comes
-3.0 ns before the plateau ends. That mend is not built.
+drivers, took m to -0.02 to +0.07%, that of the NOR gates to +0.11%, and that of the flip-flops, the XOR or
+the equaliser gate left it near +0.2% (copies of the ff_hot decks of commit 066b801). So the outliers came from
+the timing of the release and the rejoin, not from one device. A copy of seed 30's deck that saved the clock
+generator's and the arrays' nodes showed why: EQ's falling edge kicks VR by about -7 mV and the floating top
+plates by -12 mV, and VR and VRB then ring by 1 to 3 mV for more than a nanosecond. The arrays joined only
+0.7 ns after EQ let go (two fast inverters in the break before make), so a step's charge depended on where in
+that ringing the plates were let go and joined, which any timing mismatch moves. The first of the two
+inverters is now a slow stage, so the arrays join about 1.2 ns after EQ lets go at ff_hot (the make 0.5 ns
+later than before; it still comes 3.0 ns or more before the plateau ends at the three corners and the four
+crossings, and the clock generator bench reads no overlap and no steering or BS error at all seven).
+The other candidates, on copies of the same 30 ff_hot decks: two slow stages in the break before make read
+-0.088 to +0.140% and moved the make 1.75 ns later; two more stages in the equaliser window took seed 5 to
++0.046% but moved the make about 2 ns later (doc/failures.md).
 
 **Contribution table.** `make dac-contributions` replays the dac bench's bits (the loop's own decisions for the
 first eight clocks, then the recorded ones) and shifts one device at a time. Shifts of +1 and -1 sigma of 24

@@ -44,6 +44,27 @@ benches/drive_record.sp, where int2's array is absent and P and N fall sooner. T
 stages and EQ a NOR3 of drive 2, EQ reaches the rail, and the modulator bench prints EQ's lowest peak
 (row equaliser_swing).
 
+**The arrays joined on cosine buffers still ringing from the equaliser's release, and four seeds in 30 read
+a half-period mismatch of -0.07 to +0.21% at ff_hot.** The draw of `make dac-seeds` (commit 2a97f71) read
+mean +- 3 sigma -0.104 to +0.178% at ff_hot against the project's budget of +-0.15%; seeds 30, 5, 28 and 11
+left 43 to 54 uV rms in the fit against 7 to 24 uV in the rest, spread over every step rather than on one.
+No extra fit term (the level squared or cubed, the bit times the level, the last bit, the last bit times the
+direction) took that residual or m down. A copy of seed 30's deck that saved the clock generator's and the
+array's nodes (P, N, EQ, window, connect, the steering, VR, VRB and both top plates) showed no glitch and
+edges within 50 ps from clock to clock, but EQ's falling edge kicked VR by -7 mV and the top plates by -12 mV,
+and VR and VRB then rang by 1 to 3 mV at about 1 ns for more than 1 ns. The arrays joined 0.7 ns after EQ
+let go (two fast inverters in the break before make), so the floating top plates still followed VR and VRB
+apart (their difference moved from -1.8 to +1.3 mV before the join), and the charge of a step depended on
+where in that ringing the plates were let go and joined. The timing of those edges is what the clock
+generator's mismatch moves, which is why removing the mismatch of almost any family of its cells took seed
+30 near the others. The first of the two inverters is now a slow stage: the join comes about 1.2 ns after
+EQ lets go at ff_hot and 0.5 ns later than before. On copies of the same 30 ff_hot decks, this read -0.066
+to +0.124% (largest residual 42 uV); two slow stages read -0.088 to +0.140% and moved the make 1.75 ns later.
+With the change built, `make dac-seeds` reads -0.066 to +0.124% at ff_hot and -0.057 to +0.071% at ss_cold,
+CI's draw at tt -0.048 to +0.089%, the nominal m +0.008, +0.011 and +0.036%, and the make still comes 3.0 ns
+or more before the plateau ends at the three corners and the four crossings (commit 39ee080, extracted core;
+the crossings by `signoff sim benches/blocks.toml dac`).
+
 ## Cosine reference
 
 **The output stage's quiescent current ran from 0.9 uA to 180 uA over the corners.** The first output stage
