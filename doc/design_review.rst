@@ -286,11 +286,13 @@ row while the model took none of it.
        of range and the DAC steps drifted inside the counted clocks, and two pairs of steps gave the figure.
        The dac bench now runs the whole loop on a slow input and fits every counted step by least squares
        (tools/dac_fit.py); the same seeds read m within 0.0125% over 28 and 48 counted steps (doc/failures.md).
-       The draws then hold +-0.15% at tt (-0.065 to +0.101%, and -0.060 to +0.084% on seed 7) and ss_cold
-       (-0.058 to +0.070%), but not at ff_hot (-0.104 to +0.178%), where two seeds read +0.21% and +0.12%;
-       switching the mismatch off block by block puts those in the clock generator's timing, and two more
-       window stages took one of them to +0.046% but cost the plateau margin at ss_cold, so that mend is not
-       built (signoff/pending). The contribution table of single shifts (``make dac-contributions``) is
+       The draws then held +-0.15% at tt and ss_cold but not at ff_hot (-0.104 to +0.178%), where four seeds
+       left a large fit residual; switching the mismatch off block by block put those in the clock
+       generator's timing, and the saved nodes showed the arrays joining 0.7 ns after EQ let go, on cosine
+       buffers still ringing from EQ's release. The break before make now holds the join back by a slow
+       stage, and the draws read -0.048 to +0.089% at tt (-0.057 to +0.082% on seed 7), -0.057 to +0.071% at
+       ss_cold and -0.066 to +0.124% at ff_hot, with the nominal m within +0.036% at the three corners and
+       the four crossings (commit 39ee080). The contribution table of single shifts (``make dac-contributions``) is
        limited by the bench's scatter of about 0.016% between replays and does not resolve m's sigma. The
        model bench runs ten seeded dac runs at each corner and the model again with m at its nominal magnitude
        plus three sigma.
