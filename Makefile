@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit dac-seeds dac-contributions clean
+.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit dac-seeds dac-contributions dac-floor dac-blocks clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -73,6 +73,15 @@ check: extract
 crossings: extract
 	-signoff sim benches/blocks.toml modulator --corner $(subst $(space),$(comma),$(filter-out tt ss_cold ff_hot,$(BLOCK_CORNERS))) --samples 0 -j $(JOBS) --out build/crossings/corners
 	-signoff sim benches/blocks.toml modulator --corner tt --samples 3 -j $(JOBS) --out build/crossings/seeds
+
+# Read m on the nominal part at tt with the input moved by up to 1 mV: the spread of one part's reading
+dac-floor: extract
+	signoff sim benches/blocks.toml dac --corner tt --at input_offset=-1e-3,-6e-4,-2e-4,0,2e-4,6e-4,1e-3 -j $(JOBS) --out build/dac_floor
+
+# Draw ten seeds of the dac bench at tt, then run each with the mismatch in one block only (tools/dac_blocks.py)
+dac-blocks: extract
+	signoff sim signoff/macsig.toml dac --corner tt --samples 10 -j $(JOBS) --out build/dac_blocks/draw
+	/usr/bin/python3 tools/dac_blocks.py build/dac_blocks/draw build/dac_blocks/runs --jobs $(JOBS)
 
 # Draw the dac bench's 30 mismatch seeds at the slow and fast corners (CI draws them at tt)
 dac-seeds: extract

@@ -28,7 +28,9 @@ Vvref_nominal vref_nominal 0 {vref}
 * changed plus bit on one cosine direction; the sine, at fs/23, moves the pattern's phase
 * against the divider, and tools/dac_fit.py takes its charge from the input's mean over
 * each step.
-Vinp inp_source 0 sin(0.975 0.025 {1/(23*ts)} 0 0 0)
+* input_offset moves the positive side only, for the bench's floor (make dac-floor)
+.param input_offset = 0
+Vinp inp_source 0 sin({0.975 + input_offset} 0.025 {1/(23*ts)} 0 0 0)
 Vinn inn_source 0 sin(0.825 0.025 {1/(23*ts)} 0 0 180)
 Rinp inp_source inp 100
 Rinn inn_source inn 100

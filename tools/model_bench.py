@@ -171,7 +171,9 @@ def parameters(blocks, three_sigma=False):
     figures = {}
 
     # DAC1 step, half-period mismatch, repeat charge and the steering against the plateau
-    dac = dac_run(blocks, "dac")
+    # Over 16 counted steps, as the seeded runs below, which keeps CI within its CPU time; the dac bench
+    # itself reads the nominal m over 28 (row dac_half_period_nominal).
+    dac = dac_run(blocks, "dac", cycles=MISMATCH_CYCLES)
     k1, mismatch, repeated, early, late, window = blocks.need(
         dac, "dac", "coefficient", "half_period_mismatch_pct", "repeat_charge_pct",
         "steer_after_plateau_start_ns", "steer_before_plateau_end_ns", "steer_window_ns")

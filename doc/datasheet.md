@@ -255,42 +255,71 @@ The other candidates, on copies of the same 30 ff_hot decks: two slow stages in 
 
 **Contribution table.** `make dac-contributions` replays the dac bench's bits (the loop's own decisions for the
 first eight clocks, then the recorded ones) and shifts one device at a time. Shifts of +1 and -1 sigma of 24
-devices chosen from the matched groups, at tt (commit 2a97f71), give:
+devices chosen from the matched groups, at tt, before the mend (commit 2a97f71) and after it (the circuits of
+commit 39ee080, `CONTRIBUTION_SHIFT=1` and `-1` with `CONTRIBUTION_ONLY` set to those 24 devices), give:
 
-| Device | Matched group | Kind, W/L (um) | Sigma | m change at +1 sigma | at -1 sigma | Odd part |
-|---|---|---|---|---|---|---|
-| xbias.xmc3 | bias | Vth 8/1 | 1.3 mV | +0.0112% | +0.0117% | -0.0002% |
-| xclock.xslice.x0 | clock generator (strobe, window and steering drivers) | Vth 0.65/0.15 | 32.2 mV | +0.0331% | +0.0002% | +0.0165% |
-| xclock.xstrobedriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0313% | +0.0110% | +0.0101% |
-| xclock.xretime.x11 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0019% | +0.0157% | -0.0069% |
-| xclock.xsteer.x0 | clock generator (strobe, window and steering drivers) | Vth 0.65/0.15 | 32.2 mV | -0.0066% | +0.0119% | -0.0093% |
-| xclock.xlate1.xn | clock generator (strobe, window and steering drivers) | Vth 0.42/1.5 | 7.4 mV | +0.0032% | +0.0165% | -0.0066% |
-| xclock.xconnect.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0201% | -0.0209% | +0.0205% |
-| xclock.xpdriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0290% | +0.0073% | +0.0109% |
-| xclock.xndriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0206% | +0.0065% | +0.0070% |
-| xcosine.xdivider.x24 | divider | Vth 0.64/0.15 | 17.8 mV | +0.0300% | -0.0029% | +0.0164% |
-| xcosine.xdrive_a.xmn | cosine drivers | Vth 10.4/0.15 | 3.9 mV | +0.0201% | -0.0151% | +0.0176% |
-| xcosine.xdrive_a.xmp | cosine drivers | Vth 12.8/0.15 | 4.2 mV | +0.0303% | +0.0287% | +0.0008% |
-| xcosine.xfilter_a1 | cosine filters and coupling capacitors | R 1.41/2.35 | 1.08% | +0.0143% | +0.0179% | -0.0018% |
-| xcosine.xcap_a1 | cosine filters and coupling capacitors | C 29.85/29.85 | 0.02% | +0.0098% | +0.0111% | -0.0006% |
-| xcosine.xcouple_a | cosine filters and coupling capacitors | C 14/14 | 0.03% | +0.0062% | +0.0072% | -0.0005% |
-| xcosine.xbuffer_a.xpair_p_in | buffer input pairs and tails | Vth 8/0.5 | 5.4 mV | +0.0067% | +0.0135% | -0.0034% |
-| xcosine.xbuffer_a.xpair_n_in | buffer input pairs and tails | Vth 4/0.5 | 3.9 mV | +0.0108% | +0.0234% | -0.0063% |
-| xcosine.xbuffer_a.xout_n | buffer output stages | Vth 10/0.15 | 4.0 mV | +0.0184% | +0.0228% | -0.0022% |
-| xcosine.xbuffer_a.xout_p | buffer output stages | Vth 20/0.35 | 4.1 mV | +0.0325% | +0.0371% | -0.0023% |
-| xcosine.xbuffer_b.xcasc_p2 | buffer folds and mirrors | Vth 16/0.5 | 3.9 mV | +0.0120% | +0.0093% | +0.0014% |
-| xint1.xcore.xota.x272 | OTA1 | Vth 5/1 | 1.6 mV | +0.0130% | +0.0117% | +0.0006% |
-| xint1.xcore.xarray.x30 | DAC1 steering gates | Vth 16/0.35 | 4.6 mV | +0.0034% | +0.0118% | -0.0042% |
-| xint1.xcore.xarray.x65 | equaliser | Vth 4/0.35 | 9.2 mV | +0.0150% | +0.0104% | +0.0023% |
-| xcomparator.xnandqb.x3 | comparator | Vth 0.65/0.15 | 32.2 mV | -0.0339% | -0.0199% | -0.0070% |
+| Device | Matched group | Kind, W/L (um) | Sigma | Before: m change at +1 sigma | at -1 sigma | Odd part | After: at +1 sigma | at -1 sigma | Odd part |
+|---|---|---|---|---|---|---|---|---|---|
+| xbias.xmc3 | bias | Vth 8/1 | 1.3 mV | +0.0112% | +0.0117% | -0.0002% | -0.0405% | -0.0181% | -0.0112% |
+| xclock.xslice.x0 | clock generator (strobe, window and steering drivers) | Vth 0.65/0.15 | 32.2 mV | +0.0331% | +0.0002% | +0.0165% | +0.1285% | +0.1388% | -0.0051% |
+| xclock.xstrobedriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0313% | +0.0110% | +0.0101% | -0.0163% | -0.0128% | -0.0017% |
+| xclock.xretime.x11 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0019% | +0.0157% | -0.0069% | -0.0166% | -0.0348% | +0.0091% |
+| xclock.xsteer.x0 | clock generator (strobe, window and steering drivers) | Vth 0.65/0.15 | 32.2 mV | -0.0066% | +0.0119% | -0.0093% | -0.0170% | -0.0208% | +0.0019% |
+| xclock.xlate1.xn | clock generator (strobe, window and steering drivers) | Vth 0.42/1.5 | 7.4 mV | +0.0032% | +0.0165% | -0.0066% | -0.0387% | +0.0156% | -0.0272% |
+| xclock.xconnect.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0201% | -0.0209% | +0.0205% | -0.0171% | -0.0126% | -0.0022% |
+| xclock.xpdriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0290% | +0.0073% | +0.0109% | -0.0073% | +0.0615% | -0.0344% |
+| xclock.xndriver.x0 | clock generator (strobe, window and steering drivers) | Vth 1/0.15 | 14.2 mV | +0.0206% | +0.0065% | +0.0070% | -0.0291% | -0.0305% | +0.0007% |
+| xcosine.xdivider.x24 | divider | Vth 0.64/0.15 | 17.8 mV | +0.0300% | -0.0029% | +0.0164% | -0.0146% | -0.0026% | -0.0060% |
+| xcosine.xdrive_a.xmn | cosine drivers | Vth 10.4/0.15 | 3.9 mV | +0.0201% | -0.0151% | +0.0176% | -0.0023% | +0.0095% | -0.0059% |
+| xcosine.xdrive_a.xmp | cosine drivers | Vth 12.8/0.15 | 4.2 mV | +0.0303% | +0.0287% | +0.0008% | -0.0131% | -0.0126% | -0.0002% |
+| xcosine.xfilter_a1 | cosine filters and coupling capacitors | R 1.41/2.35 | 1.08% | +0.0143% | +0.0179% | -0.0018% | -0.0053% | +0.0019% | -0.0036% |
+| xcosine.xcap_a1 | cosine filters and coupling capacitors | C 29.85/29.85 | 0.02% | +0.0098% | +0.0111% | -0.0006% | -0.0092% | -0.0215% | +0.0061% |
+| xcosine.xcouple_a | cosine filters and coupling capacitors | C 14/14 | 0.03% | +0.0062% | +0.0072% | -0.0005% | +0.0099% | -0.0263% | +0.0181% |
+| xcosine.xbuffer_a.xpair_p_in | buffer input pairs and tails | Vth 8/0.5 | 5.4 mV | +0.0067% | +0.0135% | -0.0034% | -0.0294% | -0.0230% | -0.0032% |
+| xcosine.xbuffer_a.xpair_n_in | buffer input pairs and tails | Vth 4/0.5 | 3.9 mV | +0.0108% | +0.0234% | -0.0063% | -0.0101% | -0.0036% | -0.0032% |
+| xcosine.xbuffer_a.xout_n | buffer output stages | Vth 10/0.15 | 4.0 mV | +0.0184% | +0.0228% | -0.0022% | -0.0129% | -0.0171% | +0.0021% |
+| xcosine.xbuffer_a.xout_p | buffer output stages | Vth 20/0.35 | 4.1 mV | +0.0325% | +0.0371% | -0.0023% | -0.0270% | -0.0252% | -0.0009% |
+| xcosine.xbuffer_b.xcasc_p2 | buffer folds and mirrors | Vth 16/0.5 | 3.9 mV | +0.0120% | +0.0093% | +0.0014% | +0.0046% | -0.0096% | +0.0071% |
+| xint1.xcore.xota.x272 | OTA1 | Vth 5/1 | 1.6 mV | +0.0130% | +0.0117% | +0.0006% | -0.0098% | -0.0136% | +0.0019% |
+| xint1.xcore.xarray.x30 | DAC1 steering gates | Vth 16/0.35 | 4.6 mV | +0.0034% | +0.0118% | -0.0042% | -0.0219% | -0.0060% | -0.0079% |
+| xint1.xcore.xarray.x65 | equaliser | Vth 4/0.35 | 9.2 mV | +0.0150% | +0.0104% | +0.0023% | +0.0032% | -0.0226% | +0.0129% |
+| xcomparator.xnandqb.x3 | comparator | Vth 0.65/0.15 | 32.2 mV | -0.0339% | -0.0199% | -0.0070% | -0.0251% | -0.0217% | -0.0017% |
 
-The two shifts of a device should move m by equal and opposite amounts. They do not: their mean (the even
-part) is +0.012% over the 24 devices with 0.016% rms, the scatter of the bench between two replays of one part
-that differ by a small shift. That is as large as the seeds' sigma at tt (0.024 to 0.028%), so the odd parts
-above carry about 0.011% of that scatter each, and their root sum (0.043%) does not resolve m's sigma. A
-first table of all 550 devices at 3 sigma (commit 42397ac) read a root sum of 0.161%; its replay began with a
-bit that the loop had not taken and ran one step of y1 off the loop's level, and it is not used. Where m comes
-from is therefore given by the block attribution above, not by this table (signoff/pending).
+The two shifts of a device should move m by equal and opposite amounts. They do not. Before the mend their
+mean (the even part) was +0.012% over the 24 devices with 0.016% rms; after it, -0.007% with 0.032% rms, and
+the unshifted replay reads -0.032% where the loop that it replays reads +0.008%. The replay feeds the
+comparator its bits on a fixed schedule, so a device that moves the strobe (the strobe slicer xslice, +0.13%
+both ways, with the coefficient moved by 1.2%) breaks it, and any shift moves the reading by about 0.01 to
+0.03% either way. The odd parts' root sum (0.043% before, 0.054% after) is that scatter, not m's sigma, and a
+table of all 550 devices would sum it 550 times. A first table of all 550 devices at 3 sigma (commit 42397ac)
+read a root sum of 0.161%; its replay began with a bit that the loop had not taken, and it is not used.
+
+**The bench's floor, and a table by block.** The nominal part at tt with its positive input moved by -1.0 to
++1.0 mV in six steps (`make dac-floor`, circuits of commit 39ee080) reads m from -0.020% to +0.009% (sigma
+0.011% with the unmoved run): one part's reading moves that much when only its input, and so the loop's
+pattern, moves. The step of +0.2 mV read +0.009% there and -0.009% in a copy of the deck whose input differed
+from it only in the last digit of a double, so the reading follows the loop's pattern chaotically, and 0.01%
+is the floor of one reading, whatever the part. A table by block takes the kit's seeded mismatch in one block at a time, the others switched
+off by MC_MM_SWITCH in their subcircuits (tools/dac_blocks.py, as `make dac-blocks` runs it, on seeds 1 to 10
+of the tt draw of commit 39ee080):
+
+| Mismatch only in | m: mean, sigma over 10 seeds | Range |
+|---|---|---|
+| clock generator | +0.015%, 0.015% | -0.008 to +0.030% |
+| first DAC array, R_in and bias | +0.013%, 0.020% | -0.017 to +0.049% |
+| cosine reference | +0.004%, 0.017% | -0.031 to +0.024% |
+| comparator | +0.004%, 0.016% | -0.022 to +0.024% |
+| OTA1 | -0.008%, 0.015% | -0.038 to +0.019% |
+| second integrator | +0.006%, 0.009% | -0.004 to +0.020% |
+| root sum of the six | 0.038% | |
+| every block (the same 10 seeds; CI's 30) | 0.028% (0.023%) | |
+
+Each block's sigma is within a factor of two of the bench's floor of 0.011%, which every one of the six
+carries, so no block dominates m after the mend. The root sum of the six (0.038%) is 36% above the ten seeds'
+sigma and 67% above the thirty's; with the floor taken out of each (0.027% against 0.026% and 0.020%) it
+agrees with the ten seeds and stands 34% above the thirty. The table therefore does not meet the agreement
+within about 30% that a complete table should show against the 30-seed sigma; its gap is the bench's floor
+and the ten seeds' own uncertainty (about 24% on a sigma), not a block left out (signoff/pending).
 
 ## Transistors against the model
 
@@ -458,7 +487,7 @@ circuits as now), the density at +0.25 FS is
 ## Limits not met
 
 signoff/pending lists every row that is not met, with its figure and the attempts made: OTA1's static
-departure at ff_hot, the fast, cold, low-passive crossing, the half-period mismatch at ff_hot against the
-project's budget of +-0.15% (-0.104 to +0.178%), the contribution table, which the bench's own scatter keeps
-from resolving m's sigma, and the stretch row of 72 dB without jitter, which is printed and missed at every
+departure at ff_hot, the fast, cold, low-passive crossing, the contribution table for m, whose root sum by
+block stands 34 to 67% above the 30-seed sigma at tt because of the bench's own floor of about 0.011%, and
+the stretch row of 72 dB without jitter, which is printed and missed at every
 corner (69.0, 68.6 and 67.2 dB, model).

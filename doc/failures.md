@@ -195,6 +195,14 @@ sigma now form a bench of their own (model_3sigma), which took CI to 125.8 CPU-m
 run took 74 s of CPU there with eight simulations side by side on the eight cores, against about 59 s with three
 at once, so `make check` now runs sign-off with at most four at once.
 
+**A looser tolerance in the dac deck moved m by up to 0.15%.** CI on a clean clone of commit 334fb24 took
+126.5 user and 1.4 system CPU-minutes, over the 120 allowed (dac 42.0, model_3sigma 34.4 and modulator 25.5
+minutes of run folders, with two runs of this work beside it for 7 minutes). One dac run at tt took 74 s alone,
+45 s at reltol 1e-3 and 59 s at 3e-4, and its m moved by 0.005% and 0.010%. Over CI's 30 seeds at tt, reltol
+1e-3 read m within 0.15% of the figures at 1e-4 (0.065% rms), sigma 0.072% against 0.023%, and the repeat
+charge outside its +-0.1%, so the deck keeps the project's 1e-4. The block runs of the modulator, model and
+model_3sigma benches now take their nominal dac run over 16 counted steps, as the seeded runs do.
+
 **Looser time-step control brought the wrong decisions back.** With trtol raised from 7 to 20 at reltol 1e-4,
 the whole modulator took 159 time points a clock instead of 262, and 8 of 40 decisions disagreed with the
 second integrator's sign, as at reltol 1e-3. The error lies in the step across the latch's regeneration, so
