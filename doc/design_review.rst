@@ -297,7 +297,7 @@ row while the model took none of it.
        (mismatch in one block at a time) sums to 0.038% against the 30 seeds' 0.023%, with each block near
        the bench's floor of 0.011%, so no block dominates (signoff/pending). The
        model bench runs ten seeded dac runs at each corner and the model again with m at its nominal magnitude
-       plus three sigma.
+       plus three sigma: 68.0, 67.7 and 66.4 dB at tt, ss_cold and ff_hot (CI run of commit 2b8680f).
      - ``dac_half_period_budget`` (+-0.15%, 30 seeds at tt) and ``dac_half_period_nominal`` (+-0.05%, every
        corner) in CI, and ``make dac-seeds`` at ss_cold and ff_hot; ``model_sndr_3sigma`` at every corner.
    * - U3

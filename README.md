@@ -131,8 +131,7 @@ hold slack of each corner (bench `flow`). doc/testmode_layout.png shows the rout
 ## Results
 
 The rows below are the figures of `signoff run signoff/macsig.toml` in a run of the CI script on a clean clone
-of commit 4255d71 (`.ci/run` with an empty HOME and CI set, exit 0); the run of 3b44093 before it gave the same
-figures, and the run of 04b959c after it (CPU time below) the same verdicts. Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
+of commit 2b8680f (`.ci/run` with an empty HOME and CI set, exit 0, CPU time below). Its verdicts were SIGNOFF OPEN for signoff/macsig.toml,
 with every failure on the pending list, and SIGNOFF PASS for signoff/core.toml. Every transistor bench
 simulates the first integrator's three leaves extracted from their layout (parasitic capacitance, fingers
 merged) and the other blocks as schematics with the kit's models, junction areas and estimated wire loads.
@@ -144,26 +143,26 @@ figures with the model's parameters and sweeps.
 |---|---|---|---|---|---|
 | density_typ, ones density at +0.25 FS, 256 clocks | 0.610 to 0.640 | 0.617 (158 ones) | | | modulator |
 | density, the same at every corner | 0.585 to 0.665 | 0.617 | 0.598 (153) | 0.652 (167) | modulator |
-| model_agreement, model minus transistor density | -0.02 to +0.02 | +0.004 (one count) | 0 | 0 | modulator |
+| model_agreement, model minus transistor density | -0.02 to +0.02 | +0.004 (one count) | 0 | +0.004 (one count) | modulator |
 | power, VDD and VREF | 7.5 mW at most | 3.05 mW | 2.85 mW | 3.19 mW | modulator |
 | wrong_decisions (the project's own), strobes beyond 2 mV | 0 | 0 of 254 | 0 of 253 | 0 of 254 | modulator |
 | bs_against_dac (the project's own), clocks where BS differs from the delivered bit | 0 | 0 of 256 | 0 of 256 | 0 of 256 | modulator |
 | testmode_bs_against_dac (the project's own), the same with TEST high | 0 | 0 of 128 | | | testmode |
-| equaliser_swing (the project's own), lowest EQ peak of VDD | 90% at least | 100.00% | 99.94% | 100.00% | modulator |
-| startup, 90% of VDD to settled | 2.0 us at most | 0.22 us | 0.45 us | 1.63 us | startup |
-| model_sndr, -6 dBFS, 40 ps rms jitter | 66 dB at least | 69.0 dB | 68.6 dB | 68.0 dB | model |
-| model_sndr_3sigma (the project's own), the same with m at nominal plus 3 sigma of 10 seeds | 66 dB at least | 67.9 dB | 68.1 dB | 66.4 dB | model |
-| model_sndr_no_jitter (stretch) | 72 dB at least | 69.0 dB | 68.6 dB | 67.2 dB | model |
-| model_nrz_gap (stretch), CBSS minus NRZ at 40 ps | | 6.1 dB | 6.5 dB | 6.0 dB | model |
-| model_sndr_typical (the project's own, the R_2 fault's row) | 66 dB at least | 69.0 dB | | | model |
-| dac_coefficient, error from nominal | -3 to +3% | -2.25% | -1.84% | -2.84% | dac |
-| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.065 to +0.101% (mean 0.018%); a second draw (seed 7) read -0.060 to +0.084% | | | dac |
-| dac_half_period_budget (the project's own), the same | -0.15 to +0.15% | as above | -0.058 to +0.070% (make dac-seeds) | -0.104 to +0.178%, missed (make dac-seeds) | dac |
-| dac_half_period_nominal (the project's own), no mismatch drawn | -0.05 to +0.05% | +0.024% | +0.012% | +0.033% | dac |
-| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.051 to +0.059% (mean 0.004%); -0.040 to +0.049% on seed 7 | -0.035 to +0.051% (make dac-seeds) | -0.050 to +0.054% (make dac-seeds) | dac |
+| equaliser_swing (the project's own), lowest EQ peak of VDD | 90% at least | 100.09% | 99.87% | 100.23% | modulator |
+| startup, 90% of VDD to settled | 2.0 us at most | 0.22 us | 0.41 us | 0.16 us | startup |
+| model_sndr, -6 dBFS, 40 ps rms jitter | 66 dB at least | 69.4 dB | 69.1 dB | 67.3 dB | model |
+| model_sndr_3sigma (the project's own), the same with m at nominal plus 3 sigma of 10 seeds | 66 dB at least | 68.0 dB | 67.7 dB | 66.4 dB | model_3sigma |
+| model_sndr_no_jitter (stretch) | 72 dB at least | 68.8 dB | 68.4 dB | 67.2 dB | model |
+| model_nrz_gap (stretch), CBSS minus NRZ at 40 ps | | 7.2 dB | 6.7 dB | 5.2 dB | model |
+| model_sndr_typical (the project's own, the R_2 fault's row) | 66 dB at least | 69.4 dB | | | model |
+| dac_coefficient, error from nominal | -3 to +3% | -2.24% | -1.83% | -2.82% | dac |
+| dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.048 to +0.089% (mean 0.020%); a second draw (seed 7) read -0.057 to +0.082% | | | dac |
+| dac_half_period_budget (the project's own), the same | -0.15 to +0.15% | as above | -0.057 to +0.071% (make dac-seeds) | -0.066 to +0.124% (make dac-seeds) | dac |
+| dac_half_period_nominal (the project's own), no mismatch drawn | -0.05 to +0.05% | +0.008% | +0.011% | +0.036% | dac |
+| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% (make dac-seeds) | -0.051 to +0.049% (make dac-seeds) | dac |
 | int1_offset_sigma, 30 seeds | 2 mV at most | 1.22 mV (1.10 mV on a second draw, seed 7) | | | int1_offset |
-| int1_charge_spread (the project's own) | 0.05% at most | 0.011% | 0.010% | 0.025% | int1_linearity |
-| int1_static_departure (the project's own) | 60 uV at most | 20 uV | 18 uV | 868 uV, missed | int1_linearity |
+| int1_charge_spread (the project's own) | 0.05% at most | 0.010% | 0.011% | 0.031% | int1_linearity |
+| int1_static_departure (the project's own) | 60 uV at most | 18 uV | 18 uV | 872 uV, missed | int1_linearity |
 | int1_dm_pm | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 | int1_cm_pm | 50 deg at least | 84.8 | 89.9 | 84.9 | int1_loop |
 | int2_dm_pm | 50 deg at least | 66.8 | 69.5 | 64.5 | int2_loop |
@@ -178,7 +177,7 @@ figures with the model's parameters and sweeps.
 | core_dm_pm (signoff/core.toml), OTA1's loop on the extracted leaves | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 
 The three planted faults of signoff/macsig.toml were caught in the same run: a tenth-length R_2 took
-model_sndr_typical to 36.4 dB at tt (the row that holds model_sndr's figure at tt alone, so the fault reruns
+model_sndr_typical to 36.3 dB at tt (the row that holds model_sndr's figure at tt alone, so the fault reruns
 one model bench, not three), an exclusive upper window edge gave one testbench failure, and the buffer's missing
 compensation took buffer_pm to -26.6 deg. The layout fault of signoff/core.toml was caught by LVS.
 
@@ -190,11 +189,11 @@ again on the mended clock generator, whose equaliser reaches the rail. The
 stretch row of 72 dB without jitter is missed at every corner, because the loop is quantization-limited near
 70 dB at -6 dBFS (design review M4).
 
-One figure reads differently from what it seems to say. The start-up figure at ff_hot rose from 0.10 to
-1.63 us when the whole-modulator decks took the 0.5 ns step cap: the last window to close there is OTA2's
-output common mode against 50 mV of its own mean over the last 0.5 us (cm2_us in the run log), which moves with
-the loop's state, as OTA1's did in the start-up failure of doc/failures.md, so the figure is met but is not a
-start-up time; this was not looked into further.
+One figure reads differently from what it seems to say. The start-up figure's last window at every corner is
+OTA2's output common mode against 50 mV of its own mean over the last 0.5 us (cm2_us in the run log), which
+moves with the loop's state, as OTA1's did in the start-up failure of doc/failures.md: at ff_hot it read 0.10
+us, then 1.63 us once the whole-modulator decks took the 0.5 ns step cap, and 0.16 us since the mend of the
+break before make. The figure is met but is not a start-up time; this was not looked into further.
 
 The schematic figures of the two rows that the specification sets on the schematic, from
 `signoff sim signoff/macsig.toml modulator int1_offset --schematic --corner tt` on an earlier commit with the
@@ -211,8 +210,8 @@ at least two counts of margin to their window. The same run printed these figure
 | Plateau half-width, smaller side | 9.2 ns | 7.7 ns | 9.7 ns | cosine_loop |
 | Plateau levels, high and low | 0.99936 V, 0.16 mV | 0.99946 V, 0.08 mV | 0.99928 V, 0.88 mV | cosine_loop |
 | Lag, CK rising to the VR mid-crossing | 7.4 ns | 8.3 ns | 6.8 ns | cosine_loop |
-| Release after the plateau's start, and rejoin before its end | 9.1, 6.5 ns | 10.0, 3.0 ns | 8.5, 8.1 ns | dac |
-| Half-period charge mismatch without mismatch draws | +0.024% | +0.012% | +0.033% | dac |
+| Release after the plateau's start, and rejoin before its end | 9.25, 5.75 ns | 10.25, 3.0 ns | 8.6, 7.6 ns | dac |
+| Half-period charge mismatch without mismatch draws | +0.008% | +0.011% | +0.036% | dac |
 | Model: R_in and OTA1 noise in the band, buffers' folded plateau noise | 24.0, 4.4 uV | 22.2, 4.0 uV | 25.6, 5.4 uV | model |
 | Model: OTA1 loaded gain, loop crossover | 79, 152 MHz | 95, 180 MHz | 64, 137 MHz | model |
 
@@ -262,43 +261,45 @@ the nominal run at each corner, which shows none.
 
 ## CPU time
 
-The CI run above (a clean clone of commit 20d2fe5, `.ci/run` with an empty HOME and CI set, exit code 0, started
-20:44 UTC on 2026-12-21) took 64.1 CPU-minutes (63.1 user and 0.9 system, from the `times` line at the end of
-its log) and 19 minutes of wall time on 8 cores, with one long transient of this work on a ninth process
-throughout. The same verdicts and figures had taken 95.6 CPU-minutes on a clean clone of commit f90ef4b and
-101.4 on one of d30e255, each with one or two long transients and other runs of this work beside it; the
-checks did not change between those runs and this one (only the clock generator bench, which CI does not
-run, documents and signoff/pending changed), and a dac run at tt took 36 to 39 s here against 65 s then,
-which points to the machine's load (not traced further), so the margin under 120 is taken from the slowest of the three, 101.4. A last run on a
-clean clone of commit 29f8513 (documents and signoff/pending only after 20d2fe5), with nothing else of this
-work running, gave the same verdicts, exit code 0, in 57.7 CPU-minutes (56.8 user and 0.9 system) and 10
-minutes of wall time. The table gives
-each bench's minutes as the summed wall time of its run folders in the run of 20d2fe5, one ngspice or one
-command a core (each run's deck or command file to its log).
+The CI run above (a clean clone of commit 2b8680f, `.ci/run` with an empty HOME and CI set, exit code 0, started
+06:18 UTC on 2026-12-22, with nothing else of this work running) took 117.1 CPU-minutes (115.8 user and 1.4
+system, from the `times` line at the end of its log) and 37 minutes of wall time, with `make check` running
+sign-off at most four simulations at once on this machine's eight cores. The run before it, on commit 334fb24,
+took 127.9 (126.5 user, 1.4 system) with two runs of this work beside it for 7 minutes; the block runs of the
+modulator, model and model_3sigma benches then took their nominal dac run over 28 counted steps instead of 16
+(doc/failures.md). The earlier runs of commits 3b44093 and 4255d71 took 141.2 and 125.8 with eight
+simulations at once. The table gives each bench's minutes as the summed wall time of its run folders in the run
+of 2b8680f, one ngspice or one command a core (each run's deck or command file to its log).
 
 | Bench | Runs | Minutes, from the run folders | Plan |
 |---|---|---|---|
-| dac | 3 + 30 | 24.0 | 17 |
-| modulator: transistors, block runs and model | 3 | 25.1 | 40 |
-| model | 3 | 3.4 | 15 |
-| startup | 3 | 7.3 | 6 |
-| testmode | 1 | 3.1 | 6 |
-| int1_linearity | 3 | 1.9 | |
-| cosine_loop | 3 | 0.7 | 2 |
+| dac | 3 + 30 | 39.4 | 17 |
+| model_3sigma: block runs, ten seeded dac runs and the model | 3 | 28.8 | |
+| modulator: transistors, block runs and model | 3 | 25.5 | 40 |
+| startup | 3 | 6.4 | 6 |
+| model | 3 | 4.5 | 15 |
+| testmode | 1 | 3.2 | 6 |
+| int1_linearity | 3 | 1.8 | |
+| cosine_loop | 3 | 0.8 | 2 |
 | int1_offset | 30 | 0.4 | 3 |
-| int1_loop, int2_loop | 6 | 0.3 | 2 |
+| int1_loop, int2_loop | 6 | 0.2 | 2 |
 | logic, flow | 2 | 2.1 | 6 |
-| Planted faults (run folders of the four faults) | | 3.4 | 45 |
+| Planted faults (run folders of the three faults of signoff/macsig.toml) | | 5.3 | 45 |
 | Layout, extraction, DRC, LVS, core loop, tests | | about 1 | 10 |
-| Total | | 73 by the table, 64.1 measured | 145 |
+| Total | | 120 by the table, 117.1 measured | 145 |
 
-The whole-modulator benches use KLU with device bypass and start from a set state with 8 clocks of settling,
-and the cosine filters are driven by nf-finger inverters. Those cut the CPU per clock by about 40%
-(doc/failures.md has the settings that were tried and dropped because wrong decisions came back). The dac
-bench runs 24 clocks and is the largest item, because its 30 seeds each settle the cosine's coupling
-capacitors first; it cannot simply be shortened, since its second integrator leaves its range within those
-clocks and moves its figures (doc/failures.md). The model runs in Verilator, which builds it in about 13 s and then runs each 16384-clock
-record in about 0.15 s, so its 24 records a corner cost less than one Icarus record.
+The dac bench is the largest item. Each of its 33 runs simulates the whole modulator for 45 clocks with the
+time step capped at 0.25 ns (74 s of CPU for one run alone here): 16 clocks of settling, since some seeds start
+their cosine late and a refit of the runs of `make dac-seeds` from the 8th clock moved m by up to 0.42% at
+ss_cold, and 28
+counted steps, which read m within 0.0125% of 48 (doc/failures.md). A relative tolerance of 1e-3 in place of
+1e-4 would have cut it by 40%, but moved m by up to 0.15% (doc/failures.md). The model_3sigma bench's seeded
+runs count 16 steps. The whole-modulator benches use KLU with device bypass and start from a set state with 8
+clocks of settling, and the cosine filters are driven by nf-finger inverters, which cut the CPU per clock by
+about 40% (doc/failures.md has the settings that were tried and dropped because wrong decisions came back).
+The model runs in Verilator, which builds it in about 13 s and then runs each 16384-clock record in about
+0.15 s, so its 24 records a corner cost less than one Icarus record. The margin under 120 CPU-minutes is 2.9
+minutes; the full-scale trim that follows adds block runs and will need a cut elsewhere.
 
 ## Using the checks
 
@@ -321,6 +322,8 @@ with its reason.
 | `make blocks` | Runs the block benches of benches/blocks.toml at the corners and the crossings |
 | `make crossings` | Runs the whole modulator at the four crossings and at tt with three mismatch seeds |
 | `make dac-seeds` | Runs the dac bench's 30 mismatch seeds at ss_cold and ff_hot (CI runs them at tt) into build/dac_seeds |
+| `make dac-floor` | Runs the dac bench at tt without mismatch, with its positive input moved by -1 to +1 mV, into build/dac_floor: the spread of one part's reading of m |
+| `make dac-blocks` | Draws ten seeds of the dac bench at tt, then runs each with the kit's mismatch in one block only (tools/dac_blocks.py) and tabulates m's sigma block by block |
 | `make dac-contributions` | Shifts each of the modulator's transistors, poly resistors and MIM capacitors by its mismatch in turn, with the dac bench's bits replayed, and tabulates the change of the half-period mismatch into build/dac_contributions (about 550 runs, several CPU-hours) |
 | `make plots` | Redraws the layout picture, the model's plots from doc/sweeps/ and the cosine plot from `make drive-shapes` |
 | `signoff sim signoff/macsig.toml BENCH --corner tt` | Runs one bench at one corner while designing |

@@ -54,10 +54,10 @@ and the density is that of the whole modulator at +0.25 V differential over 256 
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Full scale FS | 1.020 V | 1.261 V | 0.808 V | model bench, extracted core |
-| Gain against a 1.0 V full scale | -2.0% | -20.7% | +23.7% | the same |
+| Full scale FS | 1.017 V | 1.260 V | 0.805 V | model bench, extracted core |
+| Gain against a 1.0 V full scale | -1.6% | -20.7% | +24.3% | the same |
 | Ones density at +0.25 V, transistors | 0.617 (158 of 256) | 0.598 (153) | 0.652 (167) | modulator, extracted core |
-| Ones density at +0.25 V, model | 0.621 (159) | 0.598 | 0.652 | modulator, model |
+| Ones density at +0.25 V, model | 0.621 (159) | 0.598 | 0.656 (168) | modulator, model |
 
 The usable input range is +-0.65 V differential, the smallest full scale less a margin for overload. A
 full-scale trim of R_in is not built, so a system that needs the absolute gain must calibrate it.
@@ -67,24 +67,24 @@ full-scale trim of R_in is not built, so a system that needs the absolute gain m
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | Ones density at +0.25 FS (density_typ, density) | 0.610 to 0.640 at tt, 0.585 to 0.665 | 0.617 | 0.598 | 0.652 | modulator, extracted core |
-| Model minus transistor density (model_agreement) | -0.02 to +0.02 | +0.004 (one count) | 0 | 0 | modulator, model and extracted core |
+| Model minus transistor density (model_agreement) | -0.02 to +0.02 | +0.004 (one count) | 0 | +0.004 (one count) | modulator, model and extracted core |
 | Power from VDD and VREF | 7.5 mW | 3.05 mW | 2.85 mW | 3.19 mW | modulator, extracted core |
 | Wrong comparator decisions (the project's own) | 0 | 0 of 254 | 0 of 253 | 0 of 254 | modulator, extracted core |
 | Clocks where BS differs from the delivered bit (the project's own) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | modulator, extracted core |
-| Lowest peak of the equaliser gate EQ, of VDD (the project's own) | 90% | 100.00% | 99.94% | 100.00% | modulator, extracted core |
-| Start-up, 90% of VDD to settled | 2.0 us | 0.22 us | 0.45 us | 1.63 us (OTA2's common mode, see below) | startup, extracted core |
-| Model SNDR, -6 dBFS, 40 ps rms jitter (model_sndr) | 66 dB | 69.0 dB | 68.6 dB | 68.0 dB | model |
-| Model SNDR, the same with m at nominal plus 3 sigma (model_sndr_3sigma, the project's own) | 66 dB | 67.9 dB | 68.1 dB | 66.4 dB | model |
-| Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 69.0 dB | 68.6 dB | 67.2 dB | model |
-| Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 6.1 dB | 6.5 dB | 6.0 dB | model |
+| Lowest peak of the equaliser gate EQ, of VDD (the project's own) | 90% | 100.09% | 99.87% | 100.23% | modulator, extracted core |
+| Start-up, 90% of VDD to settled | 2.0 us | 0.22 us | 0.41 us | 0.16 us | startup, extracted core |
+| Model SNDR, -6 dBFS, 40 ps rms jitter (model_sndr) | 66 dB | 69.4 dB | 69.1 dB | 67.3 dB | model |
+| Model SNDR, the same with m at nominal plus 3 sigma (model_sndr_3sigma, the project's own) | 66 dB | 68.0 dB | 67.7 dB | 66.4 dB | model |
+| Model SNDR, -6 dBFS, no jitter (stretch) | 72 dB | 68.8 dB | 68.4 dB | 67.2 dB | model |
+| Model SNDR of CBSS minus NRZ at 40 ps (stretch) | | 7.2 dB | 6.7 dB | 5.2 dB | model |
 | DAC coefficient error | +-3% | -2.24% | -1.83% | -2.82% | dac, extracted core |
 | Half-period mismatch, mean +- 3 sigma, 30 seeds | +-0.5% | -0.048 to +0.089%; -0.057 to +0.082% on a second draw (seed 7) | | | dac, extracted core |
 | The same held to the project's own budget (dac_half_period_budget) | +-0.15% | as above | -0.057 to +0.071% (make dac-seeds) | -0.066 to +0.124% (make dac-seeds) | dac, extracted core |
 | Half-period mismatch with no mismatch drawn (the project's own) | +-0.05% | +0.008% | +0.011% | +0.036% | dac, extracted core |
 | Step after a repeated bit against a changed bit (the project's own), 30 seeds | +-0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% (make dac-seeds) | -0.051 to +0.049% (make dac-seeds) | dac, extracted core |
 | OTA1 input offset sigma, 30 seeds | 2 mV | 1.22 mV (1.10 mV on a second draw, seed 7) | | | int1_offset, extracted core |
-| DAC1 charge spread over the output range (the project's own) | 0.05% | 0.011% | 0.010% | 0.025% | int1_linearity, extracted core |
-| OTA1 static departure, input-referred (the project's own) | 60 uV | 20 uV | 18 uV | 868 uV, missed | int1_linearity, extracted core |
+| DAC1 charge spread over the output range (the project's own) | 0.05% | 0.010% | 0.011% | 0.031% | int1_linearity, extracted core |
+| OTA1 static departure, input-referred (the project's own) | 60 uV | 18 uV | 18 uV | 872 uV, missed | int1_linearity, extracted core |
 | OTA1 loop phase margin, differential and common mode | 50 deg | 73.2, 84.8 | 76.8, 89.9 | 71.7, 84.9 | int1_loop, extracted core |
 | OTA2 loop phase margin, differential and common mode | 50 deg | 66.8, 75.0 | 69.5, 83.5 | 64.5, 73.4 | int2_loop, schematic |
 | Cosine buffer phase margin, worst of the two | 50 deg | 66.3 | 76.7 | 54.5 | cosine_loop, schematic |
@@ -92,9 +92,9 @@ full-scale trim of R_in is not built, so a system that needs the absolute gain m
 | Clocks of the test-mode run where BS differs from the delivered bit (the project's own) | 0 | 0 of 128 | | | testmode, extracted core |
 
 The model's SNDR is quantization-limited near 70 dB at -6 dBFS. The half-period mismatch m that the dac run
-reads at each corner without mismatch (+0.024%, +0.012% and +0.033%) costs little of that; a part at three sigma
-of m (0.12%, 0.08% and 0.13%) loses 1.1, 0.5 and 1.7 dB against the nominal part (section Half-period mismatch
-below). The dac run caps its time step at 0.25 ns, because with 1 ns steps the half-period figure followed the
+reads at each corner without mismatch (+0.008%, +0.011% and +0.036%) costs little of that; a part at three sigma
+of m (0.12%, 0.08% and 0.17%) loses 1.3, 1.5 and 0.9 dB against the nominal part in the model (the part at three
+sigma below). The dac run caps its time step at 0.25 ns, because with 1 ns steps the half-period figure followed the
 solver's step control (design review M1). The model's three SNDR figures at one corner scatter by about 1 dB
 between sets of seeds, which is why the run without jitter can read lower than the run with it.
 
@@ -114,7 +114,7 @@ ngspice has no periodic noise analysis, so both are estimates from .noise.
 OTA1's static curve comes from a DC sweep of OTA1 under its integrating array and R_2 (int1_static), which
 costs seconds where the transient linearity bench costs a CPU-minute a corner. Over the output range that
 +0.5 FS reaches, its departure from a straight line is 3, 3 and 972 uV (tt, ss_cold, ff_hot, CI run of
-9218e21), against 22, 16 and 857 uV from the linearity bench on the same circuits (20, 18 and 868 uV on the current
+9218e21), against 22, 16 and 857 uV from the linearity bench on the same circuits (18, 18 and 872 uV on the current
 clock generator's drives), so both show the compression at ff_hot.
 
 The model bench (tools/model_bench.py) makes these block runs at the corner, through the extracted core where
@@ -123,11 +123,11 @@ it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
-| k1, DAC1 step over VREF (C_dac1/C_int1) | 0.04888 | 0.04908 | 0.04858 | dac |
-| Half-period mismatch m | +0.024% | +0.012% | +0.033% | dac |
-| m's sigma over 10 seeds (16 counted steps), and m at nominal plus 3 sigma | 0.033%, 0.124% | 0.023%, 0.082% | 0.033%, 0.133% | dac, seeds 1 to 10 |
-| Step after a repeated bit | +0.004% | -0.008% | +0.000% | dac |
-| Plateau half-width, steering edge from its centre | 10.2, 1.3 ns | 9.3, 3.5 ns | 10.5, 0.2 ns | dac |
+| k1, DAC1 step over VREF (C_dac1/C_int1) | 0.04888 | 0.04909 | 0.04860 | dac, 16 counted steps |
+| Half-period mismatch m | +0.036% | +0.001% | +0.035% | dac, 16 counted steps |
+| m's sigma over 10 seeds (16 counted steps), and m at nominal plus 3 sigma | 0.027%, 0.116% | 0.027%, 0.083% | 0.044%, 0.168% | dac, seeds 1 to 10 |
+| Step after a repeated bit | -0.024% | -0.008% | -0.028% | dac, 16 counted steps |
+| Plateau half-width, steering edge from its centre | 10.2, 1.8 ns | 9.7, 3.6 ns | 10.5, 0.5 ns | dac, 16 counted steps |
 | R_in C_int1, R_2 C_int2 | 325, 20.4 ns | 401, 25.5 ns | 259, 15.9 ns | integrators_ac |
 | k2, DAC2 step over VREF | 0.1184 | 0.1196 | 0.1169 | integrators_ac and dac |
 | OTA1 loaded gain, loop crossover | 79, 152 MHz | 95, 180 MHz | 64, 137 MHz | int1_static, int1_loop |
@@ -138,22 +138,26 @@ it exists, then runs the model on a -6 dBFS tone of that corner's full scale at 
 | Comparator decision for 1 mV | 0.63 ns | 1.11 ns | 0.50 ns | comparator |
 
 **A part at three sigma of m.** A second model bench (model_3sigma) also runs the dac bench on ten mismatch seeds at the corner
-(seeds 1 to 10, 16 counted steps each; on the CI's 30 seeds at tt, 16 counted steps gave the same sigma as 48),
-and runs the model again with m at its nominal magnitude plus three sigma of those ten. model_sndr keeps m at
-the nominal run's figure, so it describes a part with no mismatch drawn; model_3sigma.sndr_3sigma_db describes a
-part whose half-period mismatch sits at three sigma, with OTA1's offset at three sigma as in both.
+(seeds 1 to 10, 16 counted steps each), and runs the model again with m at its nominal magnitude plus three
+sigma of those ten. model_sndr keeps m at the nominal run's figure, so it describes a part with no mismatch
+drawn; model_3sigma.sndr_3sigma_db describes a part whose half-period mismatch sits at three sigma, with OTA1's
+offset at three sigma as in both. Both benches take their nominal dac run over 16 counted steps too, which
+keeps CI within its CPU time; the dac bench's own nominal figure, over 28, is the one in the table above.
+The figures come from CI on a clean clone of commit 2b8680f:
 
-| Corner | m, no mismatch drawn | m's sigma, 10 seeds | m at nominal plus 3 sigma | model_sndr (nominal part) | model_sndr_3sigma (part at 3 sigma) |
+| Corner | m, no mismatch drawn (16 steps) | m's sigma, 10 seeds | m at nominal plus 3 sigma | model_sndr (nominal part) | model_sndr_3sigma (part at 3 sigma) |
 |---|---|---|---|---|---|
-| tt | +0.024% | 0.033% | 0.124% | 69.0 dB | 67.9 dB |
-| ss_cold | +0.012% | 0.023% | 0.082% | 68.6 dB | 68.1 dB |
-| ff_hot | +0.033% | 0.033% | 0.133% | 68.0 dB | 66.4 dB |
+| tt | +0.036% | 0.027% | 0.116% | 69.4 dB | 68.0 dB |
+| ss_cold | +0.001% | 0.027% | 0.083% | 69.1 dB | 67.7 dB |
+| ff_hot | +0.035% | 0.044% | 0.168% | 67.3 dB | 66.4 dB |
 
-Ten seeds of 16 counted steps read a larger sigma at tt (0.033%) than the 30 seeds of 28 steps that CI holds
-(0.028%), partly the bench's own scatter, so the three-sigma part is taken on the safe side. At ff_hot the part
-at three sigma keeps 0.35 dB above 66 dB. The draw of 30 seeds at ff_hot (sigma 0.047%) would put that part
-near 0.17%, between the sweep's points of 0.1% and 0.2% (68.1 and 65.9 dB on the typical parameters, below),
-so on that draw the ff_hot part would likely read under 66 dB; the model was not run at that m.
+Ten seeds of 16 counted steps read a larger sigma at ff_hot (0.044%) than the same ten over the dac bench's 28
+steps (0.034%, `make dac-seeds`), because one of them (seed 9) reads -0.046% over 16 steps and -0.002% over 28,
+so the three-sigma part is taken on the safe side. At ff_hot that part keeps 0.4 dB above 66 dB. Before the
+mend of the break before make, the same bench read 67.9, 68.1 and 66.4 dB (commit 4255d71), and in a first
+CI run of the mend, whose block runs took their nominal dac run over 28 steps, 68.3, 67.3 and 65.6 dB (commit
+334fb24): the model's three SNDR figures at one corner scatter by about 1 dB between sets of seeds and
+parameters, so the margin at ff_hot is within that scatter.
 
 The full scale follows R_in C_dac1, so the loop's coefficients at ss_cold and ff_hot sit away from the
 typical ones, which costs the model about 2 dB there; the full-scale trim is not built yet, and these are the
@@ -420,18 +424,20 @@ has a gain of 2000.
 
 The plot is a transient of the cosine reference, the clock generator and the arrays at tt
 (`make drive-shapes`, schematic with the extracted first integrator). The arrays are let go at the strobe and
-joined again about 4.8 ns later. In the dac run that window starts 9.1 ns after the plateau does and ends
-6.5 ns before it at tt, and ends 3.0 ns before it at ss_cold and 8.1 ns before it at ff_hot.
+joined again about 4.8 ns later (the plot predates the mend of the break before make, which joins them about
+0.5 ns later at ff_hot). In the dac run of commit 39ee080 that window starts 9.25 ns after the plateau does and
+ends 5.75 ns before it at tt, and ends 3.0 ns before it at ss_cold and 7.6 ns before it at ff_hot.
 
 ## Power and start-up
 
 The modulator draws 3.05 mW from VDD and VREF at tt (2.85 mW at ss_cold, 3.19 mW at ff_hot). From VDD at 90%
-with the clock and bias present, it settles in 0.22 us at tt, 0.45 us at ss_cold and 1.63 us at ff_hot
+with the clock and bias present, it settles in 0.22 us at tt, 0.41 us at ss_cold and 0.16 us at ff_hot
 (startup bench: the plateaus within 0.25% of VREF and ground, the integrators' common modes steady and their
-swing within its range). At ff_hot the last window to close is OTA2's output common mode, held to 50 mV of its
-own mean over the last 0.5 us; it moves with the loop's state, so that figure rose from 0.10 us when the
-bench's time step was capped at 0.5 ns and says more about that window than about start-up. It was not looked
-into further.
+swing within its range; CI run of commit 2b8680f). At every corner the last window to close is OTA2's output
+common mode, held to 50 mV of its own mean over the last 0.5 us; it moves with the loop's state, so the figure
+says more about that window than about start-up: at ff_hot it read 1.63 us on the circuits before the mend of
+the break before make and 0.10 us before the whole-modulator decks capped their step at 0.5 ns. It was not
+looked into further.
 
 ## Test mode
 
@@ -490,4 +496,4 @@ signoff/pending lists every row that is not met, with its figure and the attempt
 departure at ff_hot, the fast, cold, low-passive crossing, the contribution table for m, whose root sum by
 block stands 34 to 67% above the 30-seed sigma at tt because of the bench's own floor of about 0.011%, and
 the stretch row of 72 dB without jitter, which is printed and missed at every
-corner (69.0, 68.6 and 67.2 dB, model).
+corner (68.8, 68.4 and 67.2 dB, model).

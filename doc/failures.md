@@ -201,7 +201,8 @@ minutes of run folders, with two runs of this work beside it for 7 minutes). One
 45 s at reltol 1e-3 and 59 s at 3e-4, and its m moved by 0.005% and 0.010%. Over CI's 30 seeds at tt, reltol
 1e-3 read m within 0.15% of the figures at 1e-4 (0.065% rms), sigma 0.072% against 0.023%, and the repeat
 charge outside its +-0.1%, so the deck keeps the project's 1e-4. The block runs of the modulator, model and
-model_3sigma benches now take their nominal dac run over 16 counted steps, as the seeded runs do.
+model_3sigma benches now take their nominal dac run over 16 counted steps, as the seeded runs do, and CI on a
+clean clone of commit 2b8680f, alone on the machine, took 117.1 CPU-minutes (115.8 user, 1.4 system).
 
 **Looser time-step control brought the wrong decisions back.** With trtol raised from 7 to 20 at reltol 1e-4,
 the whole modulator took 159 time points a clock instead of 262, and 8 of 40 decisions disagreed with the
