@@ -206,7 +206,9 @@ so the loop's own comparator holds both integrators, and tools/dac_fit.py fits t
 first 16 clocks by least squares: the bit, the bit times the cosine's direction (m), the bit after a repeat
 (the repeat charge), a constant, the direction alone, the step's mean level (OTA1's finite gain and R_2), and
 the input's mean and change over the step, with weights against single outlying steps. On the CI's 30 seeds,
-runs of 28 and 48 counted steps agree within 0.0125% (0.0041% rms), which is the precision of one reading
+runs of 28 and 48 counted steps agree within 0.0125% (0.0041% rms), and on the mended clock generator within
+0.0115% (0.0048% rms; `signoff sim signoff/macsig.toml dac --corner tt --at cycles=65` against CI's draw,
+commit 79bd9ff, where the 48 steps read sigma 0.021% and -0.043 to +0.083%), which is the precision of one reading
 (doc/failures.md gives that run and the earlier bench, whose pattern walked the second integrator out of
 range).
 
