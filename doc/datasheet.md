@@ -226,7 +226,7 @@ The tt figures come from `signoff sim signoff/macsig.toml dac --corner tt` (CI's
 `--seed 7`, ss_cold and ff_hot from `make dac-seeds`, all on commit 39ee080 with the same deck and fit as the
 CI run. CI holds tt; the rows at ss_cold and ff_hot are recorded here. At the four crossings the nominal m
 reads +0.023% (ss_cold_low_rc), +0.016% (ss_hot_high_rc), +0.038% (ff_cold_low_rc) and -0.002% (ff_hot_high_rc)
-(`signoff sim benches/blocks.toml dac`, the same commit).
+(`signoff sim benches/blocks.toml dac`, circuits of commit 39ee080).
 
 **Where the outliers at ff_hot came from, and the mend.** Before the mend, four seeds of the ff_hot draw, 30,
 5, 28 and 11, read +0.21%, +0.12%, -0.065% and -0.038%, and their fit left 43 to 54 uV rms against 7 to 24 uV
