@@ -22,7 +22,7 @@ set_input_delay {*}$outside -max 3.0 [get_ports bs]
 set_input_delay {*}$outside -min 0.1 [get_ports bs]
 
 # Give the tester a third of the period on each side
-set tester_inputs [get_ports {rst_n start window_lo[*] window_hi[*]}]
+set tester_inputs [get_ports {rst_n start measure window_lo[*] window_hi[*]}]
 set_input_delay {*}$outside -max 10.0 $tester_inputs
 set_input_delay {*}$outside -min 0.0 $tester_inputs
 set_output_delay {*}$outside -max 10.0 [all_outputs]

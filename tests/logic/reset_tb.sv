@@ -10,6 +10,7 @@ module reset_tb;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        start;
+  logic        measure;
   logic        bs;
   logic [12:0] window_lo;
   logic [12:0] window_hi;
@@ -17,6 +18,7 @@ module reset_tb;
   logic        busy;
   logic        done;
   logic        pass;
+  logic [12:0] count;
 
   int unknown_outputs = 0;
   int seed = SEED;
@@ -27,13 +29,15 @@ module reset_tb;
     .clk       (clk),
     .rst_n     (rst_n),
     .start     (start),
+    .measure   (measure),
     .bs        (bs),
     .window_lo (window_lo),
     .window_hi (window_hi),
     .test      (test),
     .busy      (busy),
     .done      (done),
-    .pass      (pass)
+    .pass      (pass),
+    .count     (count)
   );
 
   // Count the outputs that are x or z now
@@ -45,8 +49,9 @@ module reset_tb;
     if ($isunknown(busy)) unknown++;
     if ($isunknown(done)) unknown++;
     if ($isunknown(pass)) unknown++;
+    if ($isunknown(count)) unknown++;
     if (unknown > 0)
-      $display("FAIL  %s: test %b busy %b done %b pass %b", when, test, busy, done, pass);
+      $display("FAIL  %s: test %b busy %b done %b pass %b count %b", when, test, busy, done, pass, count);
     unknown_outputs += unknown;
   endtask
 
@@ -54,11 +59,13 @@ module reset_tb;
   task automatic scramble(input bit use_x);
     if (use_x) begin
       start = 1'bx;
+      measure = 1'bx;
       bs = 1'bx;
       window_lo = 'x;
       window_hi = 'x;
     end else begin
       start = 1'($random(seed));
+      measure = 1'($random(seed));
       bs = 1'($random(seed));
       window_lo = 13'($random(seed));
       window_hi = 13'($random(seed));
@@ -102,7 +109,8 @@ module reset_tb;
     hold_reset("reset", 0);
     release_reset("first reset", 13'd100, 13'd200);
 
-    // Start a run, then reset part way through the settling
+    // Start a test run, then reset part way through the settling
+    measure = 1'b0;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;

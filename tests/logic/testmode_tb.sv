@@ -3,14 +3,21 @@
 
 module testmode_tb;
 
-  localparam int SETTLE_CLOCKS = 64;
-  localparam int COUNT_CLOCKS  = 4096;
-  localparam int RUN_CLOCKS    = SETTLE_CLOCKS + COUNT_CLOCKS;
-  localparam int EDGE_TRIES    = 8;
+  localparam int  SETTLE_CLOCKS = 64;
+  localparam int  COUNT_CLOCKS  = 4096;
+  localparam int  RUN_CLOCKS    = SETTLE_CLOCKS + COUNT_CLOCKS;
+  localparam int  EDGE_TRIES    = 8;
+  localparam real MEASURE_VOLTS = 0.5;
+
+  // Bound the difference between +0.5 V and -0.5 V loosely around its ideal 2048.
+  // A shorted input reads near 0, and the limits need only tell the two apart.
+  localparam int  DIFFERENCE_LO = 1024;
+  localparam int  DIFFERENCE_HI = 3072;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        measure = 1'b0;
   logic [12:0] window_lo = '0;
   logic [12:0] window_hi = '0;
   logic        bs;
@@ -18,6 +25,7 @@ module testmode_tb;
   logic        busy;
   logic        done;
   logic        pass;
+  logic [12:0] total;
 
   int failures = 0;
   int checks = 0;
@@ -30,13 +38,15 @@ module testmode_tb;
     .clk       (clk),
     .rst_n     (rst_n),
     .start     (start),
+    .measure   (measure),
     .bs        (bs),
     .window_lo (window_lo),
     .window_hi (window_hi),
     .test      (test),
     .busy      (busy),
     .done      (done),
-    .pass      (pass)
+    .pass      (pass),
+    .count     (total)
   );
 
   macsig_model model (
@@ -72,38 +82,48 @@ module testmode_tb;
     return 13'(value);
   endfunction
 
-  // Run one test from a start pulse to done
+  // Run one test or measurement from a start pulse to done
   // Inputs change on falling edges, so the value of bs seen here is the one the DUT
   // samples on the next rising edge. restart_at > 0 pulses start again that many
-  // clocks after the first start.
-  task automatic run(input int lo, input int hi, input int restart_at,
+  // clocks after the first start, with measure at restart_mode. With flip set, measure
+  // is inverted for the rest of the run from the clock after each start.
+  task automatic run(input int lo, input int hi, input bit mode, input int restart_at,
+                     input bit restart_mode, input bit flip,
                      output int count, output logic result, output bit sequence_ok);
     int clocks;
     bit restarted;
+    bit running_mode;
 
     window_lo = clamp(lo);
     window_hi = clamp(hi);
+    measure = mode;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
+    if (flip) measure = !mode;
+    running_mode = mode;
     count = 0;
     clocks = 0;
     restarted = 0;
     sequence_ok = 1;
 
     while (clocks < RUN_CLOCKS) begin
-      if (busy !== 1'b1 || test !== 1'b1 || done !== 1'b0 || pass !== 1'b0) begin
+      if (busy !== 1'b1 || test !== !running_mode || done !== 1'b0 || pass !== 1'b0) begin
         if (sequence_ok)
-          $display("      at clock %0d: busy %b test %b done %b pass %b", clocks, busy, test, done, pass);
+          $display("      at clock %0d of a %s run: busy %b test %b done %b pass %b", clocks,
+                   running_mode ? "measure" : "test", busy, test, done, pass);
         sequence_ok = 0;
       end
 
       // Start again part way through
       if (restart_at > 0 && !restarted && clocks == restart_at) begin
         restarted = 1;
+        measure = restart_mode;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
+        if (flip) measure = !restart_mode;
+        running_mode = restart_mode;
         count = 0;
         clocks = 0;
       end else begin
@@ -123,6 +143,10 @@ module testmode_tb;
       $display("      at the end: busy %b test %b done %b", busy, test, done);
       sequence_ok = 0;
     end
+    if (total !== 13'(count)) begin
+      $display("      at the end: count %0d, %0d ones of bs", total, count);
+      sequence_ok = 0;
+    end
     result = pass;
   endtask
 
@@ -133,7 +157,7 @@ module testmode_tb;
     bit sequence_ok;
     bit expected;
 
-    run(lo, hi, 0, count, result, sequence_ok);
+    run(lo, hi, 0, 0, 0, 0, count, result, sequence_ok);
     expected = (lo <= count) && (count <= hi);
     remember(count);
     check(sequence_ok, $sformatf("%s: sequence", what));
@@ -157,7 +181,7 @@ module testmode_tb;
       target = predicted;
       lo = lo_relative ? target + offset_lo : 0;
       hi = hi_relative ? target + offset_hi : COUNT_CLOCKS;
-      run(lo, hi, 0, count, result, sequence_ok);
+      run(lo, hi, 0, 0, 0, 0, count, result, sequence_ok);
       remember(count);
       if (!sequence_ok) begin
         check(0, $sformatf("%s: sequence", what));
@@ -179,6 +203,8 @@ module testmode_tb;
     logic result;
     bit sequence_ok;
     bit hold_ok;
+    int positive;
+    int negative;
 
     $display("testmode_tb: settle %0d clocks, count %0d clocks", SETTLE_CLOCKS, COUNT_CLOCKS);
 
@@ -203,14 +229,15 @@ module testmode_tb;
     edge_check("high edge one below the count", 0, -1, 1'b0, 1'b1, 1'b0);
 
     // Hold done and pass after a passing run
-    run(0, COUNT_CLOCKS, 0, count, result, sequence_ok);
+    run(0, COUNT_CLOCKS, 0, 0, 0, 0, count, result, sequence_ok);
     check(sequence_ok && result === 1'b1, $sformatf("run before restart: count %0d, pass %b", count, result));
     hold_ok = 1;
     repeat (100) begin
       @(negedge clk);
-      if (done !== 1'b1 || pass !== 1'b1 || busy !== 1'b0 || test !== 1'b0) hold_ok = 0;
+      if (done !== 1'b1 || pass !== 1'b1 || busy !== 1'b0 || test !== 1'b0 || total !== 13'(count))
+        hold_ok = 0;
     end
-    check(hold_ok, "done and pass hold for 100 clocks");
+    check(hold_ok, "done, pass and count hold for 100 clocks");
 
     // Restart after done with a failing window
     window_lo = 13'(COUNT_CLOCKS);
@@ -224,14 +251,72 @@ module testmode_tb;
     check(done === 1'b1 && busy === 1'b0 && pass === 1'b0, "restarted run fails a window above the count");
 
     // Start again during the count
-    run(predicted - 40, predicted + 40, SETTLE_CLOCKS + 1500, count, result, sequence_ok);
+    run(predicted - 40, predicted + 40, 0, SETTLE_CLOCKS + 1500, 0, 0, count, result, sequence_ok);
     check(sequence_ok, "start during the count: sequence of the second run");
     check(result === 1'b1, $sformatf("start during the count: count %0d, pass %b", count, result));
 
     // Start again during the settling
-    run(predicted - 40, predicted + 40, SETTLE_CLOCKS / 2, count, result, sequence_ok);
+    run(predicted - 40, predicted + 40, 0, SETTLE_CLOCKS / 2, 0, 0, count, result, sequence_ok);
     check(sequence_ok, "start during the settling: sequence of the second run");
     check(result === 1'b1, $sformatf("start during the settling: count %0d, pass %b", count, result));
+
+    // Measure +0.5 V with a full window, which must not pass
+    model.in_dc = MEASURE_VOLTS;
+    run(0, COUNT_CLOCKS, 1, 0, 0, 0, count, result, sequence_ok);
+    positive = count;
+    check(sequence_ok, "measure at +0.5 V: test low and count exact");
+    check(result === 1'b0, $sformatf("measure at +0.5 V: count %0d, pass %b", count, result));
+
+    // Hold the result while measure toggles
+    hold_ok = 1;
+    repeat (100) begin
+      measure = !measure;
+      @(negedge clk);
+      if (done !== 1'b1 || pass !== 1'b0 || busy !== 1'b0 || test !== 1'b0 || total !== 13'(positive))
+        hold_ok = 0;
+    end
+    check(hold_ok, "done and count hold for 100 clocks after a measure run");
+
+    // Measure -0.5 V and take the difference
+    model.in_dc = -MEASURE_VOLTS;
+    run(0, COUNT_CLOCKS, 1, 0, 0, 0, count, result, sequence_ok);
+    negative = count;
+    check(sequence_ok, "measure at -0.5 V: test low and count exact");
+    check(result === 1'b0, $sformatf("measure at -0.5 V: count %0d, pass %b", count, result));
+    check(positive - negative >= DIFFERENCE_LO && positive - negative <= DIFFERENCE_HI,
+          $sformatf("measure difference %0d, expected %0d..%0d", positive - negative, DIFFERENCE_LO, DIFFERENCE_HI));
+
+    // Short the driven input in test mode
+    model.in_dc = MEASURE_VOLTS;
+    window_check("test run at +0.5 V", predicted - 40, predicted + 40, 1'b1);
+
+    // Raise measure during a test run
+    run(predicted - 40, predicted + 40, 0, 0, 0, 1, count, result, sequence_ok);
+    check(sequence_ok, "measure high during a test run: test stays high");
+    check(result === 1'b1, $sformatf("measure high during a test run: count %0d, pass %b", count, result));
+
+    // Drop measure during a measure run
+    run(0, COUNT_CLOCKS, 1, 0, 0, 1, count, result, sequence_ok);
+    check(sequence_ok, "measure low during a measure run: test stays low");
+    check(result === 1'b0 && count >= positive - 40 && count <= positive + 40,
+          $sformatf("measure low during a measure run: count %0d, pass %b", count, result));
+
+    // Start a measure run again during the count
+    run(0, COUNT_CLOCKS, 1, SETTLE_CLOCKS + 1500, 1, 0, count, result, sequence_ok);
+    check(sequence_ok, "measure start during a measure count: sequence of the second run");
+    check(result === 1'b0 && count >= positive - 40 && count <= positive + 40,
+          $sformatf("measure start during a measure count: count %0d, pass %b", count, result));
+
+    // Restart a measure run as a test run
+    run(predicted - 40, predicted + 40, 1, SETTLE_CLOCKS / 2, 0, 0, count, result, sequence_ok);
+    check(sequence_ok, "test start during a measure run: test rises at the start");
+    check(result === 1'b1, $sformatf("test start during a measure run: count %0d, pass %b", count, result));
+
+    // Restart a test run as a measure run
+    run(0, COUNT_CLOCKS, 0, SETTLE_CLOCKS + 1500, 1, 0, count, result, sequence_ok);
+    check(sequence_ok, "measure start during a test run: test falls at the start");
+    check(result === 1'b0 && count >= positive - 40 && count <= positive + 40,
+          $sformatf("measure start during a test run: count %0d, pass %b", count, result));
 
     $display("testmode_tb: %0d checks", checks);
     $display("failures = %0d", failures);
