@@ -78,10 +78,13 @@ crossings: extract
 dac-floor: extract
 	signoff sim benches/blocks.toml dac --corner tt --at input_offset=-1e-3,-6e-4,-2e-4,0,2e-4,6e-4,1e-3 -j $(JOBS) --out build/dac_floor
 
-# Draw ten seeds of the dac bench at tt, then run each with the mismatch in one block only (tools/dac_blocks.py)
+# Draw seeds of the dac bench at tt (CI's first DAC_BLOCK_SEEDS), then run each with the mismatch in one
+# block only (tools/dac_blocks.py)
+DAC_BLOCK_SEEDS ?= 10
+DAC_FLOOR ?= 0.011
 dac-blocks: extract
-	signoff sim signoff/macsig.toml dac --corner tt --samples 10 -j $(JOBS) --out build/dac_blocks/draw
-	/usr/bin/python3 tools/dac_blocks.py build/dac_blocks/draw build/dac_blocks/runs --jobs $(JOBS)
+	signoff sim signoff/macsig.toml dac --corner tt --samples $(DAC_BLOCK_SEEDS) -j $(JOBS) --out build/dac_blocks/draw
+	/usr/bin/python3 tools/dac_blocks.py build/dac_blocks/draw build/dac_blocks/runs --jobs $(JOBS) --seeds $(DAC_BLOCK_SEEDS) --floor $(DAC_FLOOR)
 
 # Draw the dac bench's 30 mismatch seeds at the slow and fast corners (CI draws them at tt)
 dac-seeds: extract

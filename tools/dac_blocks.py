@@ -11,7 +11,10 @@ blocks' mismatches are independent, so their variances add up to that of the who
 apart from the bench's own floor (the spread of m on one part with its pattern moved),
 which every row carries.
 
-    dac_blocks.py DRAW_FOLDER OUT_FOLDER [--jobs N] [--seeds N]
+With --floor F (the sigma of `make dac-floor`), it also prints the root sum with that floor
+taken out of every block and counted once, which is what the whole part should read.
+
+    dac_blocks.py DRAW_FOLDER OUT_FOLDER [--jobs N] [--seeds N] [--floor F]
 """
 
 import argparse
@@ -67,6 +70,7 @@ def main():
     parser.add_argument("out", type=Path)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--seeds", type=int, default=10)
+    parser.add_argument("--floor", type=float, default=None, help="sigma of m on one part, in %%")
     args = parser.parse_args()
     draw = args.draw.resolve()
     whole = []
@@ -85,6 +89,9 @@ def main():
         lines.append(f"| {block} | {mean:+.4f}%, {spread:.4f}% | {min(results[block]):+.4f} to {max(results[block]):+.4f}% |")
     mean, spread = sigma(whole)
     lines.append(f"| root sum of the blocks | {math.sqrt(total):.4f}% | |")
+    if args.floor is not None:
+        net = total - len(BLOCKS) * args.floor ** 2 + args.floor ** 2
+        lines.append(f"| root sum, the floor of {args.floor:.4f}% counted once | {math.sqrt(max(net, 0.0)):.4f}% | |")
     lines.append(f"| every block, the same seeds | {mean:+.4f}%, {spread:.4f}% | {min(whole):+.4f} to {max(whole):+.4f}% |")
     print("\n".join(lines))
     return 0

@@ -157,9 +157,9 @@ figures with the model's parameters and sweeps.
 | model_sndr_typical (the project's own, the R_2 fault's row) | 66 dB at least | 69.4 dB | | | model |
 | dac_coefficient, error from nominal | -3 to +3% | -2.24% | -1.83% | -2.82% | dac |
 | dac_half_period_mismatch, mean +- 3 sigma, 30 seeds | -0.5 to +0.5% | -0.048 to +0.089% (mean 0.020%); a second draw (seed 7) read -0.057 to +0.082% | | | dac |
-| dac_half_period_budget (the project's own), the same | -0.15 to +0.15% | as above | -0.057 to +0.071% (make dac-seeds) | -0.066 to +0.124% (make dac-seeds) | dac |
+| dac_half_period_budget (the project's own), the same | -0.15 to +0.15% | as above | -0.057 to +0.071% (make dac-seeds); -0.037 to +0.059% on seed 7 | -0.066 to +0.124% (make dac-seeds); -0.061 to +0.096% on seed 7 | dac |
 | dac_half_period_nominal (the project's own), no mismatch drawn | -0.05 to +0.05% | +0.008% | +0.011% | +0.036% | dac |
-| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% (make dac-seeds) | -0.051 to +0.049% (make dac-seeds) | dac |
+| dac_repeat_charge (the project's own), mean +- 3 sigma, 30 seeds | -0.1 to +0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% (make dac-seeds); -0.026 to +0.047% on seed 7 | -0.051 to +0.049% (make dac-seeds); -0.042 to +0.052% on seed 7 | dac |
 | int1_offset_sigma, 30 seeds | 2 mV at most | 1.22 mV (1.10 mV on a second draw, seed 7) | | | int1_offset |
 | int1_charge_spread (the project's own) | 0.05% at most | 0.010% | 0.011% | 0.031% | int1_linearity |
 | int1_static_departure (the project's own) | 60 uV at most | 18 uV | 18 uV | 872 uV, missed | int1_linearity |
@@ -239,23 +239,25 @@ run at zero offset (70.7 dB). doc/datasheet.md gives the records, the fit and th
 ## Crossings and seeds
 
 `make crossings` ran the whole modulator once at each of the four crossings of benches/blocks.toml and at tt
-with three seeds of mismatch, outside CI (`signoff sim benches/blocks.toml modulator` on commit 1dd0bdf,
-extracted core):
+with three seeds of mismatch, outside CI (`signoff sim benches/blocks.toml modulator` on the circuits of commit
+083e425, with the mended break before make, extracted core):
 
 | Run | Process, supply, temperature, passives | Ones of 256 | Density | Wrong decisions |
 |---|---|---|---|---|
-| ss_cold_low_rc | ss, 1.71 V, -40 C, low | 170 | 0.664 | 0 of 255 |
-| ss_hot_high_rc | ss, 1.71 V, 105 C, high | 151 | 0.590 | 0 of 254 |
-| ff_cold_low_rc | ff, 1.89 V, -40 C, low | 175 | 0.684, missed | 0 of 255 |
-| ff_hot_high_rc | ff, 1.89 V, 105 C, high | 154 | 0.602 | 0 of 254 |
-| tt, no mismatch | tt, 1.8 V, 27 C, typical | 159 | 0.621 | 0 of 254 |
-| tt, seed 1 | the same, with mismatch | 158 | 0.617 | 9 of 253 |
-| tt, seed 2 | the same, with mismatch | 159 | 0.621 | 7 of 255 |
-| tt, seed 3 | the same, with mismatch | 159 | 0.621 | 0 of 252 |
+| ss_cold_low_rc | ss, 1.71 V, -40 C, low | 172 | 0.672, missed | 0 of 252 |
+| ss_hot_high_rc | ss, 1.71 V, 105 C, high | 151 | 0.590 | 0 of 256 |
+| ff_cold_low_rc | ff, 1.89 V, -40 C, low | 170 | 0.664 | 0 of 255 |
+| ff_hot_high_rc | ff, 1.89 V, 105 C, high | 151 | 0.590 | 0 of 253 |
+| tt, no mismatch | tt, 1.8 V, 27 C, typical | 158 | 0.617 | 0 of 256 |
+| tt, seed 1 | the same, with mismatch | 158 | 0.617 | 2 of 251 |
+| tt, seed 2 | the same, with mismatch | 158 | 0.617 | 7 of 255 |
+| tt, seed 3 | the same, with mismatch | 159 | 0.621 | 15 of 252 |
 
-The fast, cold, low-passive crossing reads 0.684, where R_in C_dac1 is smallest, and stands in
-signoff/pending with that figure. A full-scale trim of R_in is the mend, and it is not built. With mismatch, the
-comparator's own offset of a few millivolts exceeds the 2 mV floor of the wrong-decision count, so two seeds
+Both low-passive crossings sit at the top of the corners' window, where R_in C_dac1 is smallest. The slow, cold
+one reads 0.672 and stands in signoff/pending with that figure. Before the mend of the clock generator (commit
+1dd0bdf) the fast, cold one read 0.684 and the slow, cold one 0.664, so the two trade places by about one count
+in 256 either side of the limit. A full-scale trim of R_in is the mend, and it is not built. With mismatch, the
+comparator's own offset of a few millivolts exceeds the 2 mV floor of the wrong-decision count, so the seeds
 show decisions that disagree with the second integrator's sign. The solver check that the count exists for is
 the nominal run at each corner, which shows none.
 

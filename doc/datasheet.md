@@ -218,12 +218,12 @@ range).
 | 30 seeds: mean, sigma | | +0.020%, 0.023% | +0.007%, 0.021% | +0.029%, 0.032% |
 | 30 seeds: mean +- 3 sigma (dac_half_period_budget, the project's own) | +-0.15% | -0.048 to +0.089% | -0.057 to +0.071% | -0.066 to +0.124% |
 | 30 seeds: mean +- 3 sigma (dac_half_period_mismatch) | +-0.5% | as above | | |
-| Second draw of 30 seeds (seed 7): mean +- 3 sigma | | -0.057 to +0.082% (sigma 0.023%) | | |
-| Repeat charge, 30 seeds, mean +- 3 sigma (dac_repeat_charge, the project's own) | +-0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042% | -0.051 to +0.049% |
+| Second draw of 30 seeds (seed 7): mean +- 3 sigma | | -0.057 to +0.082% (sigma 0.023%) | -0.037 to +0.059% (sigma 0.016%) | -0.061 to +0.096% (sigma 0.026%) |
+| Repeat charge, 30 seeds, mean +- 3 sigma (dac_repeat_charge, the project's own) | +-0.1% | -0.045 to +0.040%; -0.048 to +0.046% on seed 7 | -0.028 to +0.042%; -0.026 to +0.047% on seed 7 | -0.051 to +0.049%; -0.042 to +0.052% on seed 7 |
 | Before the arrays' join was moved (commits 066b801 and 2a97f71), 30 seeds: mean +- 3 sigma | | -0.065 to +0.101% | -0.058 to +0.070% | -0.104 to +0.178% (sigma 0.047%) |
 
 The tt figures come from `signoff sim signoff/macsig.toml dac --corner tt` (CI's 30 seeds) and the same with
-`--seed 7`, ss_cold and ff_hot from `make dac-seeds`, all on commit 39ee080 with the same deck and fit as the
+`--seed 7`, ss_cold and ff_hot from `make dac-seeds` and the same with `--seed 7` (`signoff sim signoff/macsig.toml dac --corner ss_cold,ff_hot --samples 30 --seed 7`), all on commit 39ee080 with the same deck and fit as the
 CI run. CI holds tt; the rows at ss_cold and ff_hot are recorded here. At the four crossings the nominal m
 reads +0.023% (ss_cold_low_rc), +0.016% (ss_hot_high_rc), +0.038% (ff_cold_low_rc) and -0.002% (ff_hot_high_rc)
 (`signoff sim benches/blocks.toml dac`, circuits of commit 39ee080).
@@ -486,16 +486,16 @@ The block synthesises to 248 cells (29 flip-flops) on sky130_fd_sc_hd, and route
 
 ## Crossings and seeds
 
-At the crossings of the specification's ranges (`make crossings` on commit 1dd0bdf, extracted core, the same
-circuits as now), the density at +0.25 FS is
-0.664 at ss, 1.71 V, -40 C with low passives, 0.590 at ss, 1.71 V, 105 C with high passives, 0.684 at ff,
-1.89 V, -40 C with low passives (outside the corners' window of 0.585 to 0.665) and 0.602 at ff, 1.89 V,
-105 C with high passives. Three mismatch seeds at tt read 0.617, 0.621 and 0.621.
+At the crossings of the specification's ranges (`make crossings` on the circuits of commit 083e425, extracted
+core), the density at +0.25 FS is 0.672 at ss, 1.71 V, -40 C with low passives (outside the corners' window of
+0.585 to 0.665), 0.590 at ss, 1.71 V, 105 C with high passives, 0.664 at ff, 1.89 V, -40 C with low passives and
+0.590 at ff, 1.89 V, 105 C with high passives. Three mismatch seeds at tt read 0.617, 0.617 and 0.621. Before
+the mend of the clock generator the two low-passive crossings read 0.664 (slow) and 0.684 (fast).
 
 ## Limits not met
 
 signoff/pending lists every row that is not met, with its figure and the attempts made: OTA1's static
-departure at ff_hot, the fast, cold, low-passive crossing, the contribution table for m, whose root sum by
+departure at ff_hot, the slow, cold, low-passive crossing, the contribution table for m, whose root sum by
 block stands 34 to 67% above the 30-seed sigma at tt because of the bench's own floor of about 0.011%, and
 the stretch row of 72 dB without jitter, which is printed and missed at every
 corner (68.8, 68.4 and 67.2 dB, model).
