@@ -120,10 +120,13 @@ the SNDR to 250 kHz at 32 MHz. Its tests are in tests/test_sndr.py.
 ## Test-mode logic
 
 rtl/testmode.sv serves the production tester. A start raises TEST, waits 64 clocks, counts the ones of BS over
-4096 clocks and asserts pass when the count lies within window_lo to window_hi, inclusive. The self-checking
-testbench tests/logic/testmode_tb.sv drives it from the model with its input shorted through the logic's own
-TEST output, and checks windows around, below and above the count, each window edge, a restart and a start
-during a count (21 checks). tests/logic/reset_tb.sv counts outputs that are unknown after reset.
+4096 clocks and asserts pass when the count lies within window_lo to window_hi, inclusive. A start with measure
+high holds TEST low instead and reports the ones on count, for the full-scale search. The self-checking
+testbench tests/logic/testmode_tb.sv drives it from the model, with its input shorted through the logic's own
+TEST output in test runs and at +-0.5 V in measure runs. It checks windows around, below and above the count,
+each window edge, a restart and a start during a count, and in measure runs TEST on every clock, count against
+the model's ones, restarts between the modes and measure changing during a run (39 checks).
+tests/logic/reset_tb.sv counts outputs that are unknown after reset, count included.
 tools/logic_bench.sh runs both (bench `logic`). flow/run.sh takes the logic through the stock OpenROAD flow on
 sky130hd at 32 MHz with the slow and fast Liberty and a 5% derate, and prints the violations and the setup and
 hold slack of each corner (bench `flow`). doc/testmode_layout.png shows the routed block (doc/plot_testmode.py).
@@ -169,11 +172,11 @@ figures with the model's parameters and sweeps.
 | int2_cm_pm | 50 deg at least | 75.0 | 83.5 | 73.4 | int2_loop |
 | buffer_pm, each buffer | 50 deg at least | 66.3 | 76.7 | 54.5 | cosine_loop |
 | testmode_density (the project's own), TEST high, +FS input, 128 clocks | 0.48 to 0.52 | 0.500 | | | testmode |
-| logic_bench, testbench failures | 0 | 0 of 21 checks | | | logic |
+| logic_bench, testbench failures | 0 | 0 of 39 checks | | | logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic |
 | flow_violations, routing and DRC | 0 | 0 | | | flow |
-| flow setup and hold slack, slow Liberty, 5% derate | 0 ns at least | 17.55, 0.62 ns | | | flow |
-| flow setup and hold slack, fast Liberty, 5% derate | 0 ns at least | 20.02, 0.14 ns | | | flow |
+| flow setup and hold slack, slow Liberty, 5% derate | 0 ns at least | 17.67, 0.50 ns | | | flow |
+| flow setup and hold slack, fast Liberty, 5% derate | 0 ns at least | 20.02, 0.11 ns | | | flow |
 | core_dm_pm (signoff/core.toml), OTA1's loop on the extracted leaves | 50 deg at least | 73.2 | 76.8 | 71.7 | int1_loop |
 
 The three planted faults of signoff/macsig.toml were caught in the same run: a tenth-length R_2 took

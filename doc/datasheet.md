@@ -450,27 +450,38 @@ differential offset Vos moves it by 4096 Vos / (2 FS), about 8 counts for OTA1's
 at tt (model bench). The self-checking testbench passes a window of its count +- 40. A start while busy drops the run
 in progress and starts again. The window is read on the last count clock.
 
+A start with measure high runs the same settling and count with TEST held low, so the tester's input reaches
+the modulator, and count holds the ones with done. The mode is taken at the start, so a change of measure
+during a run has no effect until the next start. Pass stays low after a measure run, because its input was not
+shorted. TEST comes from a flip-flop, set at the start from measure, so it cannot glitch high at the start of a
+measure run. In the testbench the model reads 3095 ones at +0.5 V and 1001 at -0.5 V over 4096 clocks, a
+difference of 2094, where 4096 x 0.5 V / FS is expected at a full scale of about 1 V. This is the count that
+the full-scale trim will be searched on, and that trim is not built yet (signoff/pending).
+
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | The modulator's clock |
 | rst_n | input | Asynchronous reset, active low |
 | start | input | A high level on a clock edge starts or restarts a run |
+| measure | input | Read at the start: high for a measure run with TEST low |
 | bs | input | The bitstream from the BS register |
 | window_lo[12:0], window_hi[12:0] | input | The window, inclusive, steady by the last count clock |
-| test | output | High for the whole run, to TEST |
+| test | output | High for the whole of a test run, low in a measure run, to TEST |
 | busy | output | High from start to done |
 | done | output | High after a run until the next start or reset |
-| pass | output | The count lay within the window, valid with done |
+| pass | output | A test run's count lay within the window, valid with done; low after a measure run |
+| count[12:0] | output | The ones counted, valid with done, in both modes |
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Self-checking testbench failures (21 checks, driven by the model with its input shorted) | 0 | 0 | logic, Icarus |
-| Outputs unknown after reset | 0 | 0 | logic, Icarus |
+| Self-checking testbench failures (39 checks, driven by the model, with its input shorted in test runs and at +-0.5 V in measure runs) | 0 | 0 | logic, Icarus |
+| Outputs unknown after reset, count included | 0 | 0 | logic, Icarus |
 | Routed block, DRC and routing violations | 0 | 0 | flow, OpenROAD |
-| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5% derate | 0 ns | 17.55, 0.62 ns | flow |
-| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5% derate | 0 ns | 20.02, 0.14 ns | flow |
+| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5% derate | 0 ns | 17.67, 0.50 ns | flow |
+| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5% derate | 0 ns | 20.02, 0.11 ns | flow |
 
-The block synthesises to 248 cells (29 flip-flops) on sky130_fd_sc_hd, and routes in an 80 um square.
+The figures are from `bash tools/logic_bench.sh` and `bash flow/run.sh` on commit 8e1765e. The block
+synthesises to 256 cells (30 flip-flops) on sky130_fd_sc_hd, and routes in an 80 um square.
 
 ![Routed test-mode block](testmode_layout.png)
 
