@@ -140,6 +140,32 @@ When each level gets an inward and an outward step in both directions, the schem
 -0.46%, with the falling step the larger one at every level and in both steering states. Every segment of
 that bench starts with the rising edge, so a settling error after the preset has not yet been ruled out.
 
+## Full-scale trim
+
+**The trim ladders as planned tripled the cost of a clock, so they are not in the product yet.** The first cut
+gave each chain of R_in, of the test-mode resistor and of R_2 a ladder of 31 res_high_po_1p41 segments in
+steps of 2.57% of the path (R_in's segments l = 3.45 to 8.76 um after four base segments of l = 43.66 um,
+R_2's l = 1.74 to 5.1 um after one of l = 110.46 um), with code 15 giving the untrimmed 61.1 and 38.7 kohm.
+Each of the 32 taps joined the chain's end through a transmission gate (lvt, w = 8 um for R_in and 4 um for
+R_2), and each integrator decoded TRIM[4:0] into 32 selects and their complements with standard cells. An
+operating-point sweep of the 32 codes read R_in from 41.7 to 91.6 kohm at tt, in steps of 2.57% within 0.01%, and int1_rin was drawn
+again with its ladders (16,593 um2, DRC clean in Magic and KLayout, LVS matched). Cost, at tt:
+
+| Run | Untrimmed | Trimmed |
+|---|---|---|
+| dac deck for 12 clocks, extracted core (`signoff sim signoff/macsig.toml dac --corner tt --at cycles=12 --samples 0`, both at once on a loaded machine) | 64 s | 220 s |
+| copy of the dac deck for 4 clocks, schematic ladders: circuit equations | 2457 | 7689 |
+| the same: transient load time | 12.5 s | 39.2 s |
+
+The time steps and Newton iterations did not change. The cost follows the device count, because every
+transistor is evaluated on every time step, switched off or static. On copies of that deck, the decoders took
+about a third of the added time, the switches that are off about half and the ladder resistors the rest. A
+copy with one decoder, no complements and NMOS switches only, the fewest devices that a 32-tap ladder on six
+chains can have, still read 4978 equations and twice the load time. Whole-modulator runs are about 105 of CI's
+117 CPU-minutes, so the trim as planned would take CI to 200 to 350 CPU-minutes. It is not merged, and the
+untrimmed R_in stands. The trim needs either a cheaper bench plan for the whole-modulator runs (the dac
+bench's 30 seeds and the model_3sigma bench's 30 seeded dac runs are 63 of them) or a larger CPU budget.
+
 ## Layout
 
 **The extracted array's operating point failed with a singular matrix.** Each dummy MIM unit had its top plate
