@@ -260,6 +260,61 @@ its comparison with the whole transistor modulator a fifth.
      - ``equaliser_swing`` at every corner; ``make loop-fit`` and ``make transistor-sndr``, outside CI.
 
 
+Review of the plan's additions after the model landed
+------------------------------------------------------
+
+The plan gained a full-scale trim, the measure mode of the test-mode logic and the drawn top. T1 and T2 concern
+the drawn top and its CPU cost, and stay open until the whole modulator is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T3
+     - A longer R_2 does not cure OTA1's static departure at ff_hot (113 to 313 uV at 150 kohm against 60),
+       because it comes from OTA1's output resistance falling where y1 reaches 0.55 V, and R_2 C_int2 short at
+       ff_hot underdamps the loop (coefficient ratio 1.24 against 1.53 at tt).
+     - Serious
+     - Not fixed. The trim of R_2 that would restore the ratio is not merged, because its ladders and decoders
+       tripled the cost of a clock (doc/failures.md). ``int1_static_departure`` reads 872 uV at ff_hot and 18 uV
+       at tt and ss_cold (CI run of commit 2b8680f), listed with its attempts.
+     - ``int1_static_departure`` and ``int1_charge_spread`` at every corner, untrimmed.
+   * - T4
+     - The test-mode logic had no measure input and no count output, so the tester could not count with the
+       input applied.
+     - Minor
+     - rtl/testmode.sv takes measure at the start, holds TEST low for that run from a flip-flop, and reports
+       the ones on count[12:0] with done. Pass stays low after a measure run.
+     - ``logic_bench`` (39 checks, with TEST on every clock of a measure run, count against the model's ones at
+       +0.5 V and -0.5 V, restarts between the modes and measure changing during a run), ``logic_reset`` with
+       count, and ``flow`` at both corners.
+   * - T5
+     - One count cannot separate offset from full scale: at +0.5 V a code step moves the 4096-clock count by
+       about 24, and OTA1's three-sigma offset by 7 to 12.
+     - Minor
+     - The search works on the difference of the counts at +0.5 V and -0.5 V. The measure mode gives both counts
+       (3095 and 1001 on the model in the logic bench); the code that the search would set is not built.
+     - ``logic_bench``'s measure cases. The search itself waits for the trim.
+   * - T6
+     - The test-mode resistor was not trimmed, so the test count reads OTA1's offset scaled by R_in over
+       R_test, which the trim moves from 0.72 to 1.47.
+     - Minor
+     - The first cut of the trim gave the test resistor a copy of R_in's ladder on the same code. It is not
+       merged (T3), and without a trim R_in and R_test stay equal.
+     - ``testmode_density`` at tt, untrimmed.
+   * - T7
+     - Benches that trimmed at each corner's own temperature would never show the drift at a held code.
+     - Minor
+     - The first cut found the code at the corner's process and passives at 27 C, from R_in at every code and
+       C_int1 in one operating-point sweep and the DAC coefficient, and ran the corner at its own temperature.
+       It is not merged (T3).
+     - ``density`` and ``density_typ`` at every corner, untrimmed.
+
 Review of the model landing
 ---------------------------
 

@@ -509,4 +509,6 @@ signoff/pending lists every row that is not met, with its figure and the attempt
 departure at ff_hot, the slow, cold, low-passive crossing, the contribution table for m, whose root sum by
 block stands 34 to 67% above the 30-seed sigma at tt because of the bench's own floor of about 0.011%, and
 the stretch row of 72 dB without jitter, which is printed and missed at every
-corner (68.8, 68.4 and 67.2 dB, model).
+corner (68.8, 68.4 and 67.2 dB, model). It also lists the full-scale trim, which is not built: its first cut
+tripled the cost of a clock of the whole modulator (doc/failures.md), so the full scale is untrimmed and
+spreads from 0.81 V to 1.26 V at the corners.
