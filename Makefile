@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit dac-seeds dac-contributions dac-floor dac-blocks clean
+.PHONY: all modulator model model-sweeps logic flow check pending blocks crossings drive-shapes layout extract plots transistor-sndr loop-fit dac-seeds dac-contributions dac-floor dac-blocks drift clean
 
 LAYOUT_CELLS := int1_rin int1_ota int1_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -85,6 +85,10 @@ DAC_FLOOR ?= 0.011
 dac-blocks: extract
 	signoff sim signoff/macsig.toml dac --corner tt --samples $(DAC_BLOCK_SEEDS) -j $(JOBS) --out build/dac_blocks/draw
 	/usr/bin/python3 tools/dac_blocks.py build/dac_blocks/draw build/dac_blocks/runs --jobs $(JOBS) --seeds $(DAC_BLOCK_SEEDS) --floor $(DAC_FLOOR)
+
+# Full scale's drift with temperature at each process and its passives, at the code held from 27 C
+drift: extract
+	signoff sim benches/blocks.toml integrators_ac --corner tt,ss_cold,ff_hot --at temp=-40,27,105 -j $(JOBS) --out build/drift
 
 # Draw the dac bench's 30 mismatch seeds at the slow and fast corners (CI draws them at tt)
 dac-seeds: extract

@@ -62,6 +62,21 @@ and the density is that of the whole modulator at +0.25 V differential over 256 
 The usable input range is +-0.65 V differential, the smallest full scale less a margin for overload. A
 full-scale trim of R_in is not built, so a system that needs the absolute gain must calibrate it.
 
+The full scale drifts with temperature at a fixed R_in, because res_high_po rises with temperature and the
+MIM ratio does not. AC runs of the two integrators at -40, 27 and 105 C at each process with its passives
+(`make drift`, commit adce8af, extracted core) give 2 tau1 (C_dac1/C_int1) VREF fs, with the capacitive gain
+of DAC1 in place of the dac run's coefficient:
+
+| Process and passives | -40 C | 27 C | 105 C | Drift, -40 to 27 C | Drift, 27 to 105 C |
+|---|---|---|---|---|---|
+| tt, typical | 0.989 V | 1.018 V | 1.065 V | 421 ppm/K | 595 ppm/K |
+| ss, high | 1.262 V | 1.298 V | 1.358 V | 409 ppm/K | 591 ppm/K |
+| ff, low | 0.749 V | 0.770 V | 0.806 V | 421 ppm/K | 596 ppm/K |
+
+The drift is the same at every process, -2.8% from 27 C to -40 C and +4.6% from 27 C to 105 C, so a part whose
+gain is calibrated at room temperature keeps it within those figures. A trim code found at 27 C, once the
+trim is built, holds the same drift.
+
 ## Performance
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
