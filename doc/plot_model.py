@@ -11,12 +11,14 @@ try:
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import FuncFormatter
 except ImportError:
     sys.exit(f"plot_model: {sys.executable} has no matplotlib; install python3-matplotlib")
 
 OUTPUT_FOLDER = "doc"
 BAND_HZ = 250e3
 TARGET_DB = 66.0
+CLOCK_PS = 31250.0
 SIZE_IN = (6.4, 4.2)
 DPI = 100
 CORNER_NAMES = {"tt": "typical corner", "ss_cold": "slow cold corner", "ff_hot": "fast hot corner"}
@@ -122,6 +124,7 @@ def plot_amplitude(folder):
 
 def plot_jitter(folder):
     comments, columns = read_csv(folder, "jitter.csv")
+    _, losses = read_csv(folder, "jitter_3db.csv")
     feedbacks = {"cbss": ("CBSS", "tab:blue", "o"), "nrz": ("NRZ", "tab:orange", "s")}
     missing = set(feedbacks) - set(columns["feedback"])
     if missing:
@@ -131,13 +134,38 @@ def plot_jitter(folder):
     for feedback, (label, color, marker) in feedbacks.items():
         rows = columns["feedback"] == feedback
         subset = {key: value[rows] for key, value in columns.items()}
-        axes.errorbar(subset["jitter_ps"], subset["sndr_mean_db"], yerr=error_bars(subset), marker=marker,
-                      markersize=4, capsize=3, color=color, label=f"{label} feedback")
+
+        # Draw 0 ps as a level, which has no place on a log axis
+        zero = subset["jitter_ps"] == 0
+        if not zero.any():
+            sys.exit(f"plot_model: {folder}/jitter.csv has no 0 ps {feedback} row")
+        level = subset["sndr_mean_db"][zero][0]
+        axes.axhline(level, color=color, linestyle=":", linewidth=1)
+        shown = {key: value[~zero] for key, value in subset.items()}
+        axes.errorbar(shown["jitter_ps"], shown["sndr_mean_db"], yerr=error_bars(shown), marker=marker,
+                      markersize=4, capsize=3, color=color, label=f"{label} feedback, 0 ps dotted")
+
+        # Mark the 3 dB point where the sweep reaches it
+        found = np.flatnonzero(losses["feedback"] == feedback)
+        if found.size and str(losses["jitter_ps"][found[0]]) != "":
+            point = float(losses["jitter_ps"][found[0]])
+            percent = float(losses["jitter_pct_ts"][found[0]])
+            axes.plot(point, level - 3, marker="x", markersize=9, markeredgewidth=2, color="black", zorder=5)
+            axes.annotate(f"{label} -3 dB at {point:.0f} ps ({percent:.2g} % of Ts)", (point, level - 3),
+                          xytext=(-150, -22) if feedback == "cbss" else (-70, -50), textcoords="offset points",
+                          fontsize=8, arrowprops={"arrowstyle": "->", "linewidth": 0.7})
     axes.axhline(TARGET_DB, color="tab:red", linestyle="--", linewidth=1, label=f"{TARGET_DB:.0f} dB target")
-    axes.set_xlim(-10, 410)
+    axes.set_xscale("log")
+    jitters = columns["jitter_ps"][columns["jitter_ps"] > 0]
+    axes.set_xlim(jitters.min() / 1.4, jitters.max() * 1.4)
     axes.set_ylim(min(40, columns["sndr_min_db"].min() - 2), max(72, columns["sndr_max_db"].max() + 2))
     axes.set_xlabel("Clock jitter (ps rms)")
-    finish(figure, axes, "SNDR against clock jitter, -6 dBFS, mean and range of 8 seeds", "center right", folder, comments, "jitter.csv", "model_sndr_jitter.png")
+    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    top = axes.secondary_xaxis("top", functions=(lambda ps: ps / CLOCK_PS * 100, lambda pct: pct * CLOCK_PS / 100))
+    top.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    top.set_xlabel("Clock jitter (% of Ts)", fontsize=8)
+    top.tick_params(labelsize=8)
+    finish(figure, axes, "SNDR against clock jitter, -6 dBFS, mean and range of 8 seeds", (0.01, 0.08), folder, comments, "jitter.csv", "model_sndr_jitter.png")
 
 
 def plot_mismatch(folder):

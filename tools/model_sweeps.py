@@ -27,7 +27,8 @@ DROPPED = {"settle", "clocks", "bits", "in_amplitude", "jitter", "nrz", "noise_s
 
 BASE_DBFS = -6.02
 AMPLITUDES_DBFS = (-80, -60, -40, -30, -20, -12, -9, BASE_DBFS, -4, -3, -2, -1, 0)
-JITTERS_PS = (0, 25, 50, 100, 150, 200, 300, 400)
+JITTERS_PS = (0, 10, 15, 20, 25, 30, 40, 50, 100, 150, 200, 300, 400, 600, 800, 1000, 1250, 1500, 2000)
+LOSS_DB = 3.0
 MISMATCHES_PCT = (0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5)
 
 # Spectrum record, every bin up to the split and the largest of each log bucket above it
@@ -159,6 +160,28 @@ def describe(sweep, row):
     return f"{row[0]:g} %"
 
 
+def loss_point(jitters_ps, sndrs_db):
+    """Return where the SNDR first falls LOSS_DB below its 0 ps figure, with the points either side.
+
+    The crossing is interpolated linearly in log(jitter), so it is None when the sweep never
+    falls that far, or falls that far already at its first point after 0 ps.
+    """
+    order = np.argsort(jitters_ps)
+    jitters_ps, sndrs_db = np.asarray(jitters_ps, float)[order], np.asarray(sndrs_db, float)[order]
+    if jitters_ps[0] != 0:
+        raise SweepError("the jitter sweep has no 0 ps point to measure the loss against")
+    limit = sndrs_db[0] - LOSS_DB
+    for index in range(1, len(jitters_ps)):
+        if sndrs_db[index] > limit:
+            continue
+        low, high = float(jitters_ps[index - 1]), float(jitters_ps[index])
+        if low == 0:
+            return None, low, high
+        fraction = (sndrs_db[index - 1] - limit) / (sndrs_db[index - 1] - sndrs_db[index])
+        return float(np.exp(np.log(low) + fraction * (np.log(high) - np.log(low)))), low, high
+    return None, float(jitters_ps[-1]), None
+
+
 def write_csv(path, header, columns, rows):
     lines = [f"# {line}" for line in header] + [",".join(columns)]
     lines += [",".join(row) for row in rows]
@@ -243,6 +266,7 @@ def main():
                   f"full scale {scale:.4f} V, "
                   f"SNDR to {sndr.BAND_HZ / 1e3:g} kHz over noise/jitter seeds {seeds}"]
         rows = {"amplitude": [], "jitter": [], "mismatch": []}
+        jitter_means = {}
         for sweep, row, changes in points:
             measured = [results[tuple(runner.arguments(changes, seed))][1] for seed in SEEDS]
             sndrs = [result["sndr_db"] for result in measured]
@@ -252,6 +276,7 @@ def main():
                                    + [f"{tone:.2f}"])
             elif sweep == "jitter":
                 rows[sweep].append([f"{row[0]:g}", row[1]] + statistics(sndrs))
+                jitter_means.setdefault(row[1], []).append((row[0], float(np.mean(sndrs))))
             else:
                 rows[sweep].append([f"{row[0]:g}"] + statistics(sndrs))
         write_csv(arguments.out_folder / "amplitude.csv",
@@ -264,6 +289,35 @@ def main():
         write_csv(arguments.out_folder / "mismatch.csv",
                   header + [f"CBSS, {BASE_DBFS:.2f} dBFS, {JITTER_S * 1e12:g} ps rms jitter"],
                   ["mismatch_pct", "sndr_mean_db", "sndr_min_db", "sndr_max_db"], rows["mismatch"])
+
+        # Find each feedback's 3 dB point
+        loss_rows, loss_notes = [], []
+        for feedback, means in jitter_means.items():
+            jitters_ps, sndrs_db = zip(*means)
+            crossing_ps, low_ps, high_ps = loss_point(jitters_ps, sndrs_db)
+            zero_db = sndrs_db[jitters_ps.index(0)]
+            if crossing_ps is not None:
+                percent = crossing_ps * 1e-12 / CLOCK_S * 100
+                loss_rows.append([feedback, f"{zero_db:.2f}", f"{crossing_ps:.1f}", f"{percent:.3f}",
+                                  f"{low_ps:g}", f"{high_ps:g}"])
+                progress(f"{feedback} is {LOSS_DB:g} dB below its {zero_db:.2f} dB at {crossing_ps:.0f} ps rms, "
+                         f"{percent:.2f} % of Ts, between the {low_ps:g} and {high_ps:g} ps points")
+            elif high_ps is None:
+                note = f"{feedback} stays within {LOSS_DB:g} dB of its 0 ps SNDR up to {low_ps:g} ps"
+                loss_rows.append([feedback, f"{zero_db:.2f}", "", "", f"{low_ps:g}", ""])
+                loss_notes.append(note)
+                progress(f"{note}, so its {LOSS_DB:g} dB point is beyond the sweep")
+            else:
+                note = f"{feedback} is already {LOSS_DB:g} dB down at {high_ps:g} ps, the first point after 0 ps"
+                loss_rows.append([feedback, f"{zero_db:.2f}", "", "", f"{low_ps:g}", f"{high_ps:g}"])
+                loss_notes.append(note)
+                progress(f"{note}, so its {LOSS_DB:g} dB point is below the sweep")
+        write_csv(arguments.out_folder / "jitter_3db.csv",
+                  header + [f"{BASE_DBFS:.2f} dBFS, {mismatch}",
+                            f"jitter where the SNDR mean first falls {LOSS_DB:g} dB below its 0 ps figure, "
+                            f"interpolated in log(jitter) between the points either side, Ts {CLOCK_S * 1e9:g} ns"]
+                  + loss_notes,
+                  ["feedback", "sndr_0ps_db", "jitter_ps", "jitter_pct_ts", "below_ps", "above_ps"], loss_rows)
 
         # Record the first seed's spectrum at the base point
         base = {"in_amplitude": scale * 10 ** (BASE_DBFS / 20), "jitter": JITTER_S}

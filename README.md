@@ -321,14 +321,15 @@ with its reason.
 | `make check` | Draws and extracts the core, runs the tests of the project's own tools (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending (the CI test command) |
 | `make layout`, `make extract` | Draws the three leaves into build/layout, and extracts them and merges their fingers into build/merged |
 | `make model` | Runs the model bench at tt: the block runs, then the model and its SNDR |
-| `make model-sweeps` | Runs the model bench at tt, then sweeps the model over amplitude, jitter (CBSS and NRZ) and half-period mismatch into doc/sweeps/, and plots them |
+| `make model-sweeps` | Runs the model bench at tt, then sweeps the model over amplitude, jitter to 2 ns (CBSS and NRZ, with each one's 3 dB point) and half-period mismatch into doc/sweeps/, and plots them (doc/plot_model.py needs matplotlib) |
 | `make transistor-sndr` | Runs the whole transistor modulator at tt on a -6 dBFS sine for 4096 clocks (97 minutes on one core here, more on a loaded machine; `LONG_CLOCKS=2048` halves it), counts the clocks where BS differs from the delivered bit, then runs the model on the same input, and prints both SNDRs |
 | `make logic`, `make flow` | Runs the test-mode logic's Icarus benches, or its OpenROAD flow |
 | `make blocks` | Runs the block benches of benches/blocks.toml at the corners and the crossings |
 | `make crossings` | Runs the whole modulator at the four crossings and at tt with three mismatch seeds |
 | `make dac-seeds` | Runs the dac bench's 30 mismatch seeds at ss_cold and ff_hot (CI runs them at tt) into build/dac_seeds |
 | `make dac-floor` | Runs the dac bench at tt without mismatch, with its positive input moved by -1 to +1 mV, into build/dac_floor: the spread of one part's reading of m |
-| `make dac-blocks` | Draws ten seeds of the dac bench at tt, then runs each with the kit's mismatch in one block only (tools/dac_blocks.py) and tabulates m's sigma block by block |
+| `make dac-blocks` | Draws ten seeds of the dac bench at tt (DAC_BLOCK_SEEDS=30 for thirty), then runs each with the kit's mismatch in one block only (tools/dac_blocks.py) and tabulates m's sigma block by block, with the bench's floor counted once |
+| `make drift` | Runs the integrators' AC bench at tt, ss_cold and ff_hot at -40, 27 and 105 C, for the full scale's drift over temperature |
 | `make dac-contributions` | Shifts each of the modulator's transistors, poly resistors and MIM capacitors by its mismatch in turn, with the dac bench's bits replayed, and tabulates the change of the half-period mismatch into build/dac_contributions (about 550 runs, several CPU-hours) |
 | `make plots` | Redraws the layout picture, the model's plots from doc/sweeps/ and the cosine plot from `make drive-shapes` |
 | `signoff sim signoff/macsig.toml BENCH --corner tt` | Runs one bench at one corner while designing |

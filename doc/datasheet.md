@@ -180,34 +180,43 @@ figures before it.
 
 ![Output spectrum of the model](model_spectrum.png)
 
-The sweeps below were made by `make model-sweeps` on commit 9218e21 at the typical corner's block parameters
+The sweeps below were made by `make model-sweeps` on commit d1ae420 at the typical corner's block parameters
 (model bench run build/sweeps/run, data in doc/sweeps/, plots by doc/plot_model.py). Each point is the mean of the SNDR in dB
 over eight seeds, and the bars show their range.
 
 ![SNDR against clock jitter](model_sndr_jitter.png)
 
-CBSS feedback holds 67.6 to 68.2 dB from 0 to 400 ps rms of edge jitter, because every edge stays on a
-plateau of at least 9 ns half-width. NRZ feedback loses about 6 dB for each doubling of the jitter above
-25 ps.
+CBSS feedback holds 68.5 to 70.0 dB from 0 to 400 ps rms of edge jitter, because every edge stays on a
+plateau of at least 9 ns half-width, and loses 3 dB only at 1.07 ns rms (3.4% of Ts), between the points at
+1.0 and 1.25 ns. Beyond 1.5 ns the edges leave the plateau and the SNDR falls apart (54.9 dB at 2 ns, with
+49 to 59 dB between seeds). NRZ feedback loses 3 dB at 28 ps rms (0.09% of Ts) and then about 6 dB for each
+doubling of the jitter. Each 3 dB point is interpolated in log(jitter) between the two points either side of
+it (doc/sweeps/jitter_3db.csv). The paper that proposed the CBSS DAC ("Jitter-Resistant Capacitor Based
+Sine-Shaped DAC for Continuous-Time Sigma-Delta Modulators", section III) gives 2% of Ts for CBSS and 0.08%
+for NRZ at its 3 dB points. The model's NRZ point agrees with it, and its CBSS point lies further out,
+because this DAC clips its cosine to a plateau on which the steering moves no charge.
 
-| Jitter, ps rms | 0 | 25 | 50 | 100 | 150 | 200 | 300 | 400 |
-|---|---|---|---|---|---|---|---|---|
-| CBSS, dB | 68.1 | 67.9 | 68.0 | 68.1 | 67.7 | 68.2 | 67.6 | 67.6 |
-| NRZ, dB | 68.0 | 64.4 | 60.5 | 55.1 | 52.3 | 49.9 | 46.2 | 44.1 |
+| Jitter, ps rms | 0 | 25 | 50 | 100 | 200 | 400 | 600 | 800 | 1000 | 1250 | 1500 | 2000 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CBSS, dB | 69.0 | 69.3 | 70.0 | 69.3 | 68.5 | 69.1 | 67.9 | 67.3 | 66.2 | 65.7 | 64.8 | 54.9 |
+| NRZ, dB | 67.2 | 65.0 | 60.8 | 55.6 | 49.5 | 44.1 | 40.1 | 37.9 | 36.3 | 34.1 | 32.8 | 30.8 |
+
+The seeds' means scatter by about 0.7 dB from point to point (70.0 dB at 50 ps), so the CBSS 3 dB point,
+which is taken against the mean at 0 ps, moves by about one point of the sweep with that scatter.
 
 ![SNDR against input amplitude](model_sndr_amplitude.png)
 
 ![SNDR against half-period mismatch](model_sndr_mismatch.png)
 
-The SNDR peaks at 68.6 dB near -4 dBFS, and the loop overloads above -2 dBFS. A half-period mismatch
-multiplies the bitstream by (-1)^k and folds the quantization noise near fs/2 into the band, which costs about
-5 dB at 0.2% and 11 dB at 0.5% against 70.5 dB without it, so the specification's limit of +-0.5% on that row
-does not by itself hold 66 dB. The same folded noise sets a floor that does not fall with the input, which is
-why the SNDR at -40 dBFS sits below the 1 dB/dB line.
+The SNDR peaks at 69.2 dB at -6 dBFS (68.8 dB at -4 dBFS), and the loop overloads above -3 dBFS (62.8 dB at
+-2 dBFS). A half-period mismatch multiplies the bitstream by (-1)^k and folds the quantization noise near
+fs/2 into the band, which costs about 3 dB at 0.2% and 10 dB at 0.5% against 69.4 dB without it, so the
+specification's limit of +-0.5% on that row does not by itself hold 66 dB. The same folded noise sets a floor
+that does not fall with the input, which is why the SNDR at -40 dBFS sits below the 1 dB/dB line.
 
 | Mismatch m | 0 | 0.05% | 0.1% | 0.2% | 0.3% | 0.4% | 0.5% |
 |---|---|---|---|---|---|---|---|
-| SNDR, dB | 70.5 | 69.8 | 68.1 | 65.9 | 63.6 | 61.4 | 59.7 |
+| SNDR, dB | 69.4 | 69.1 | 69.0 | 66.2 | 63.7 | 61.2 | 59.6 |
 
 ## Half-period mismatch
 
