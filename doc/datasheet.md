@@ -180,7 +180,7 @@ figures before it.
 
 ![Output spectrum of the model](model_spectrum.png)
 
-The sweeps below were made by `make model-sweeps` on commit d1ae420 at the typical corner's block parameters
+The sweeps below were made by `make model-sweeps` with the scripts of commit 609f7ab at the typical corner's block parameters
 (model bench run build/sweeps/run, data in doc/sweeps/, plots by doc/plot_model.py). Each point is the mean of the SNDR in dB
 over eight seeds, and the bars show their range.
 
