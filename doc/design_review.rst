@@ -349,8 +349,9 @@ row while the model took none of it.
        ss_cold and -0.066 to +0.124% at ff_hot, with the nominal m within +0.036% at the three corners and
        the four crossings (commit 39ee080). The contribution table of single shifts (``make dac-contributions``) is
        limited by its replay's scatter of 0.01 to 0.03% and does not resolve m's sigma; a table by block
-       (mismatch in one block at a time) sums to 0.038% against the 30 seeds' 0.023%, with each block near
-       the bench's floor of 0.011%, so no block dominates (signoff/pending). The
+       (mismatch in one block at a time, over CI's 30 seeds) sums to 0.030% with the bench's floor of 0.011%
+       counted once, against the 30 seeds' 0.023%, with each block near that floor, so no block dominates
+       (signoff/pending). The
        model bench runs ten seeded dac runs at each corner and the model again with m at its nominal magnitude
        plus three sigma: 68.0, 67.7 and 66.4 dB at tt, ss_cold and ff_hot (CI run of commit 2b8680f).
      - ``dac_half_period_budget`` (+-0.15%, 30 seeds at tt) and ``dac_half_period_nominal`` (+-0.05%, every

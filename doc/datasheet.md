@@ -330,26 +330,29 @@ read a root sum of 0.161%; its replay began with a bit that the loop had not tak
 pattern, moves. The step of +0.2 mV read +0.009% there and -0.009% in a copy of the deck whose input differed
 from it only in the last digit of a double, so the reading follows the loop's pattern chaotically, and 0.01%
 is the floor of one reading, whatever the part. A table by block takes the kit's seeded mismatch in one block at a time, the others switched
-off by MC_MM_SWITCH in their subcircuits (tools/dac_blocks.py, as `make dac-blocks` runs it, on seeds 1 to 10
-of the tt draw of commit 39ee080):
+off by MC_MM_SWITCH in their subcircuits (tools/dac_blocks.py). A first table over seeds 1 to 10 of the tt draw
+(commit 39ee080) summed to 0.038% against 0.028% for the same ten seeds and 0.023% for CI's thirty. It was run
+again over all thirty seeds of CI's draw (`make dac-blocks DAC_BLOCK_SEEDS=30` on the circuits of commit
+083e425, 180 runs, whose draw reproduced CI's -0.048 to +0.089%):
 
-| Mismatch only in | m: mean, sigma over 10 seeds | Range |
+| Mismatch only in | m: mean, sigma over 30 seeds | Range |
 |---|---|---|
-| clock generator | +0.015%, 0.015% | -0.008 to +0.030% |
-| first DAC array, R_in and bias | +0.013%, 0.020% | -0.017 to +0.049% |
-| cosine reference | +0.004%, 0.017% | -0.031 to +0.024% |
-| comparator | +0.004%, 0.016% | -0.022 to +0.024% |
-| OTA1 | -0.008%, 0.015% | -0.038 to +0.019% |
-| second integrator | +0.006%, 0.009% | -0.004 to +0.020% |
-| root sum of the six | 0.038% | |
-| every block (the same 10 seeds; CI's 30) | 0.028% (0.023%) | |
+| clock generator | +0.012%, 0.020% | -0.051 to +0.030% |
+| first DAC array, R_in and bias | +0.005%, 0.020% | -0.035 to +0.049% |
+| cosine reference | +0.003%, 0.015% | -0.033 to +0.028% |
+| OTA1 | -0.003%, 0.015% | -0.038 to +0.029% |
+| comparator | -0.000%, 0.013% | -0.029 to +0.024% |
+| second integrator | +0.001%, 0.010% | -0.023 to +0.020% |
+| root sum of the six | 0.039% | |
+| root sum with the floor of 0.011% counted once | 0.030% | |
+| every block, the same 30 seeds | +0.020%, 0.023% | -0.024 to +0.065% |
 
-Each block's sigma is within a factor of two of the bench's floor of 0.011%, which every one of the six
-carries, so no block dominates m after the mend. The root sum of the six (0.038%) is 36% above the ten seeds'
-sigma and 67% above the thirty's; with the floor taken out of each (0.027% against 0.026% and 0.020%) it
-agrees with the ten seeds and stands 34% above the thirty. The table therefore does not meet the agreement
-within about 30% that a complete table should show against the 30-seed sigma; its gap is the bench's floor
-and the ten seeds' own uncertainty (about 24% on a sigma), not a block left out (signoff/pending).
+Each row carries the bench's floor of 0.011%, while the whole part carries it once, so the root sum that the
+part should read is that of the six less five times the floor's variance: 0.030% against the thirty seeds'
+0.023%, 30% above it, which is at the edge of the agreement within about 30% that a complete table shows. The
+plain root sum stands 69% above. A sigma over thirty seeds is itself uncertain by about 13%, and the floor is
+taken from seven runs of one part. No block dominates: each reads 0.010 to 0.020%, within a factor of two of
+the floor, and the clock generator and the first DAC array with R_in and the bias lead.
 
 ## Transistors against the model
 
@@ -531,7 +534,7 @@ the mend of the clock generator the two low-passive crossings read 0.664 (slow) 
 
 signoff/pending lists every row that is not met, with its figure and the attempts made: OTA1's static
 departure at ff_hot, the slow, cold, low-passive crossing, the contribution table for m, whose root sum by
-block stands 34 to 67% above the 30-seed sigma at tt because of the bench's own floor of about 0.011%, and
+block stands 30% above the 30-seed sigma at tt with the bench's own floor of about 0.011% counted once, and
 the stretch row of 72 dB without jitter, which is printed and missed at every
 corner (68.8, 68.4 and 67.2 dB, model). It also lists the full-scale trim, which is not built: its first cut
 tripled the cost of a clock of the whole modulator (doc/failures.md), so the full scale is untrimmed and
