@@ -140,6 +140,29 @@ When each level gets an inward and an outward step in both directions, the schem
 -0.46%, with the falling step the larger one at every level and in both steering states. Every segment of
 that bench starts with the rising edge, so a settling error after the preset has not yet been ruled out.
 
+**The overload of the whole modulator at ff_hot between -6 and -4.3 dBFS is not explained yet.** A record at
+ff_hot with 0.5 V differential (-4.3 dBFS of that corner's 0.81 V full scale) read 31.9 dB over 2048 clocks,
+against 64.6 dB at 0.404 V (-6.1 dBFS). The loop's nodes were recorded over 600 clocks at both amplitudes
+(`signoff sim benches/blocks.toml modulator_loop --corner ff_hot --at clocks=600`, and the same with `--at
+amplitude=0.404`, circuits of commit f6a5716, extracted core), counting from the 58th clock:
+
+| Node | 0.5 V | 0.404 V | 0.5 V, OTA2's CMFB pairs 0.5 um wide |
+|---|---|---|---|
+| y1, differential | -0.29 to +0.31 V | -0.34 to +0.36 V | -0.33 to +0.34 V |
+| y2, differential | -0.83 to +0.97 V | -1.16 to +1.29 V | -1.26 to +1.28 V |
+| y2, each side | 0.60 to 1.58 V | 0.32 to 1.63 V | 0.28 to 1.57 V |
+| y2, common mode | 0.95 to 1.20 V | 0.95 to 1.20 V | 0.91 to 1.06 V |
+| OTA1's and OTA2's virtual grounds, differential | +-0.09 V | +-0.09 to 0.095 V | +-0.09 V |
+
+y1 stays inside OTA1's +-0.5 V at both amplitudes. y2's common mode rises from 0.98 V to 1.12 V on the clocks
+where y2 passes 0.7 V differential, because each of OTA2's two CMFB pairs (3.75 um, 10 uA) leaves its linear
+range beyond about 0.14 V per side and the pairs then stop sensing the common mode. A copy of the deck with
+those pairs 0.5 um wide held the common mode within 0.91 to 1.06 V. The record at 0.404 V, which is not
+overloaded, swings y2 further and shows the same rise of the common mode, so neither y2's range nor its
+common mode separates the two records by itself. 600 clocks are too few for an SNDR, so the copy with the
+narrower pairs was not judged by one, and it is not kept. The cause is still open, and the model has no
+limit for it yet.
+
 ## Full-scale trim
 
 **The trim ladders as planned tripled the cost of a clock, so they are not in the product yet.** The first cut
