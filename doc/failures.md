@@ -142,7 +142,8 @@ that bench starts with the rising edge, so a settling error after the preset has
 
 **The overload of the whole modulator at ff_hot between -6 and -4.3 dBFS is not explained yet.** A record at
 ff_hot with 0.5 V differential (-4.3 dBFS of that corner's 0.81 V full scale) read 31.9 dB over 2048 clocks,
-against 64.6 dB at 0.404 V (-6.1 dBFS). The loop's nodes were recorded over 600 clocks at both amplitudes
+against 64.6 dB at 0.404 V (-6.1 dBFS) (`signoff sim benches/blocks.toml modulator_sine --corner ff_hot --at
+clocks=2048`, on the circuits before the mend of the break before make). The loop's nodes were recorded over 600 clocks at both amplitudes
 (`signoff sim benches/blocks.toml modulator_loop --corner ff_hot --at clocks=600`, and the same with `--at
 amplitude=0.404`, circuits of commit f6a5716, extracted core), counting from the 58th clock:
 
