@@ -293,6 +293,12 @@ of 2b8680f, one ngspice or one command a core (each run's deck or command file t
 | Layout, extraction, DRC, LVS, core loop, tests | | about 1 | 10 |
 | Total | | 120 by the table, 117.1 measured | 145 |
 
+A later CI run on a clean clone of commit f6a5716 (the same circuits and benches, started 20:11 UTC on
+2026-12-22 with nothing else running) passed in 76 minutes of wall time but took 259.4 CPU-minutes (257.9 user
+and 1.5 system), over the budget of 120. Every bench took about twice its minutes above (dac 99.8, model_3sigma
+66.6, modulator 47.2, startup 12.2, testmode 7.5 and model 7.2, from its run folders), so the machine ran each
+simulation slower than in the run of 2b8680f, and CI's cost on this machine is not yet under control.
+
 The dac bench is the largest item. Each of its 33 runs simulates the whole modulator for 45 clocks with the
 time step capped at 0.25 ns (74 s of CPU for one run alone here): 16 clocks of settling, since some seeds start
 their cosine late and a refit of the runs of `make dac-seeds` from the 8th clock moved m by up to 0.42% at
