@@ -91,7 +91,10 @@ def main():
     lines.append(f"| root sum of the blocks | {math.sqrt(total):.4f}% | |")
     if args.floor is not None:
         net = total - len(BLOCKS) * args.floor ** 2 + args.floor ** 2
-        lines.append(f"| root sum, the floor of {args.floor:.4f}% counted once | {math.sqrt(max(net, 0.0)):.4f}% | |")
+        if net < 0:
+            print(f"dac_blocks: a floor of {args.floor}% is larger than the blocks' spread allows", file=sys.stderr)
+            return 1
+        lines.append(f"| root sum, the floor of {args.floor:.4f}% counted once | {math.sqrt(net):.4f}% | |")
     lines.append(f"| every block, the same seeds | {mean:+.4f}%, {spread:.4f}% | {min(whole):+.4f} to {max(whole):+.4f}% |")
     print("\n".join(lines))
     return 0

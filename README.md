@@ -294,7 +294,9 @@ of 2b8680f, one ngspice or one command a core (each run's deck or command file t
 | Total | | 120 by the table, 117.1 measured | 145 |
 
 A later CI run on a clean clone of commit f6a5716 (the same circuits and benches, started 20:11 UTC on
-2026-12-22 with nothing else running) passed in 76 minutes of wall time but took 259.4 CPU-minutes (257.9 user
+2026-12-22 with nothing else running) ended in 76 minutes of wall time with pytest passing, SIGNOFF PASS for
+signoff/core.toml and SIGNOFF OPEN for signoff/macsig.toml with its one failure listed (its exit code was not
+kept), and the same figures as the run above, but took 259.4 CPU-minutes (257.9 user
 and 1.5 system), over the budget of 120. Every bench took about twice its minutes above (dac 99.8, model_3sigma
 66.6, modulator 47.2, startup 12.2, testmode 7.5 and model 7.2, from its run folders), so the machine ran each
 simulation slower than in the run of 2b8680f, and CI's cost on this machine is not yet under control.
