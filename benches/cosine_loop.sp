@@ -57,36 +57,76 @@ xdac2 vr vrb p pb n nb eq eqb vground_p vground_n vdd 0 cbss_dac w=5.44 l=5.44 w
 Iloop_a vr xdut.xbuffer_a.sense dc 0 ac 0
 Iloop_b vrb xdut.xbuffer_b.sense dc 0 ac 0
 
+* Hold each buffer's output at a level along the cosine for the loop readings
+* A current into each input, through the 700 kohm bias resistor, moves the input until the
+* output sits at the level. The error is filtered at 1e-10 Hz, so the servo is a DC path
+* only and leaves the input's network as it is at every frequency of the readings. The
+* transient runs with the servo off.
+Vlevel level 0 dc {vref/2}
+Vservo servo_on 0 dc 1
+Eerr_a err_a 0 level vr 1
+Rlp_a err_a errf_a 1G
+Clp_a errf_a 0 1
+Bservo_a 0 xdut.in_a i = 100m*v(servo_on)*v(errf_a)
+Eerr_b err_b 0 level vrb 1
+Rlp_b err_b errf_b 1G
+Clp_b errf_b 0 1
+Bservo_b 0 xdut.in_b i = 100m*v(servo_on)*v(errf_b)
+
 .control
 save v(ck) v(vr) v(vrb) v(xdut.in_a) v(xdut.in_b) v(xdut.xbuffer_a.sense) v(xdut.xbuffer_b.sense) i(vdd_cos) i(vref) v(vref)
 
-* Open each buffer's loop in turn
-op
-alter iloop_a acmag=1u
-ac dec 40 100k 10g
-let loop_a = -v(vr)/v(xdut.xbuffer_a.sense)
-let loop_a_db = db(loop_a)
-let loop_a_deg = 180/pi*cph(loop_a)
-meas ac ugf_a_hz when loop_a_db=0 fall=1
-meas ac phase_a_deg find loop_a_deg at=$&ugf_a_hz
-meas ac gain_a_db find loop_a_db at=100k
-let pm_deg = 180 + phase_a_deg
-print pm_deg
-print ugf_a_hz gain_a_db
+* Open each buffer's loop in turn, with its output held at each level
+* The output passes every level between ground and VREF on each half-period, in the linear
+* range of the loop, before the output stage rests on VREF or ground; the ends of the range
+* are where an output device leaves saturation.
+compose level_fraction values 0.02 0.05 0.5 0.9 0.95 0.98
+let k = 0
+foreach tag 20mv 50mv 500mv 900mv 950mv 980mv
+  let level_v = level_fraction[k]*vref_value
+  alter vlevel dc = $&level_v
+  op
+  let out_a_v = v(vr)
+  let out_b_v = v(vrb)
+  echo "out_a_v_at_$tag = $&out_a_v"
+  echo "out_b_v_at_$tag = $&out_b_v"
 
-alter iloop_a acmag=0
-alter iloop_b acmag=1u
-ac dec 40 100k 10g
-let loop_b = -v(vrb)/v(xdut.xbuffer_b.sense)
-let loop_b_db = db(loop_b)
-let loop_b_deg = 180/pi*cph(loop_b)
-meas ac ugf_b_hz when loop_b_db=0 fall=1
-meas ac phase_b_deg find loop_b_deg at=$&ugf_b_hz
-meas ac gain_b_db find loop_b_db at=100k
-let pm_deg = 180 + phase_b_deg
-print pm_deg
-print ugf_b_hz gain_b_db
-alter iloop_b acmag=0
+  alter iloop_b acmag=0
+  alter iloop_a acmag=1u
+  ac dec 40 100k 10g
+  let loop_a = -v(vr)/v(xdut.xbuffer_a.sense)
+  let loop_a_db = db(loop_a)
+  let loop_a_deg = 180/pi*cph(loop_a)
+  meas ac ugf_a_hz when loop_a_db=0 fall=1
+  meas ac phase_a_deg find loop_a_deg at=$&ugf_a_hz
+  meas ac gain_a_db find loop_a_db at=100k
+  let pm_deg = 180 + phase_a_deg
+  print pm_deg
+  echo "pm_a_deg_at_$tag = $&pm_deg"
+  echo "ugf_a_hz_at_$tag = $&ugf_a_hz"
+  echo "gain_a_db_at_$tag = $&gain_a_db"
+
+  alter iloop_a acmag=0
+  alter iloop_b acmag=1u
+  ac dec 40 100k 10g
+  let loop_b = -v(vrb)/v(xdut.xbuffer_b.sense)
+  let loop_b_db = db(loop_b)
+  let loop_b_deg = 180/pi*cph(loop_b)
+  meas ac ugf_b_hz when loop_b_db=0 fall=1
+  meas ac phase_b_deg find loop_b_deg at=$&ugf_b_hz
+  meas ac gain_b_db find loop_b_db at=100k
+  let pm_deg = 180 + phase_b_deg
+  print pm_deg
+  echo "pm_b_deg_at_$tag = $&pm_deg"
+  echo "ugf_b_hz_at_$tag = $&ugf_b_hz"
+  echo "gain_b_db_at_$tag = $&gain_b_db"
+  alter iloop_b acmag=0
+  let k = k + 1
+end
+
+* Release the outputs for the transient
+alter vservo dc=0
+alter vlevel dc = $&vref_value
 
 * Run until the coupling has settled, then read the last cosine periods
 tran 50p $&tstop_value
