@@ -198,6 +198,12 @@ drawing, so the core was drawn once.
        drawn array the switches' gate lines coupled unequally into the two top plates, which read -0.54%
        (the switch block is now mirrored and the top-plate buses shielded).
      - ``dac_half_period_mismatch``, and the figure of each corner in the README.
+   * - V6
+     - Read only at mid-scale, the cosine buffers' margin fell to 46.7 deg at ff_hot near VREF, where an
+       output device leaves saturation.
+     - Serious
+     - A 45 uA steer sink; a smaller PMOS fold node.
+     - ``buffer_pm`` at six output levels.
 
 Review of the model
 -------------------

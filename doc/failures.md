@@ -93,6 +93,21 @@ threshold. It now sits on the NMOS cascode bias.
 **Rising and falling lags differed by 2.2 ns with inv_8 filter drivers.** Stronger drivers (inv_16) and a
 stronger pull-up bring the difference to about 1 ns.
 
+**The buffers' phase margin fell to 46.7 degrees near VREF at ff_hot.** cosine_loop read each loop only at
+the mid-scale operating point. Held by a DC servo at 0.02 to 0.98 V of the plateau, buffer A read 49.1 deg at
+0.02 V and 46.7 deg at 0.98 V at ff_hot, against 54.2 deg at 0.5 V (schematic). Near ground the pull-down
+leaves saturation, near VREF the pull-up, so the output stage's gain falls to 0.1 to 0.3 and the compensation
+no longer splits its poles; near ground the loop runs mostly through the pull-up's replica path, and near
+VREF the PMOS fold node's pole and the DAC load count most. A 1.5x compensation capacitor gave 56.3 deg but
+slowed the approach to the high plateau, so its half-width fell from 9.7 to 7.1 ns at ff_hot; a 3 kohm
+nulling resistor gave 51 deg near VREF, and beside a 45 uA steer sink cut the half-width at ss_cold from 8.9
+to 7.2 ns; a capacitor on the pull-up's gate took
+0.02 V to 22 deg. A 60 uA steer sink with a smaller PMOS fold node read 58.6 deg, but moved the dac bench's
+nominal m at ff_hot from +0.036% to +0.049% and the coefficient to -2.91%. The steer sink now takes 45 uA,
+so the output stage keeps more current near either end, and the PMOS cascodes (8/0.35), the mirror (12/1) and
+the shields (0.15 um long) make the PMOS fold node smaller: 56.4, 58.9 and 57.0 deg at worst at tt, ss_cold
+and ff_hot, and 53.9 deg or more at the four crossings (commit 26c4e4d, schematic).
+
 ## Integrators
 
 **The output common mode stuck at 0.37 V with the CMFB saturated.** The kit's models are binned by finger
