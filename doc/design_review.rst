@@ -204,6 +204,12 @@ drawing, so the core was drawn once.
      - Serious
      - A 45 uA steer sink; a smaller PMOS fold node.
      - ``buffer_pm`` at six output levels.
+   * - V7
+     - +-0.65 V was stated as usable everywhere; at -40 C on a fast part (full scale 0.749 V) it overloads
+       the loop.
+     - Minor
+     - The range is stated at the three corners.
+     - The datasheet's drift table.
 
 Review of the model
 -------------------

@@ -62,7 +62,7 @@ because with 1 ns steps the solver now and then flipped an idle flip-flop of the
 | VREF | input | 1.0 V reference, sets the plateaus and the full scale |
 | IBIAS | input | 10 uA sunk into the IP |
 | CLK | input | 32 MHz CMOS clock, 45% to 55% duty |
-| INP, INN | input | Differential input, common mode 0.8 V to 1.0 V, full scale about +-1.0 V at typical, usable range +-0.65 V over the corners |
+| INP, INN | input | Differential input, common mode 0.8 V to 1.0 V, full scale about +-1.0 V at typical, usable range +-0.65 V at the three corners, less at -40 C on a fast part (datasheet) |
 | TEST | input | High shorts the modulator's input to VCM through matched resistors |
 | BS | output | Bitstream, updated on CLK rising edges, ones density 0.5 + (INP - INN)/(2 FS) |
 
@@ -204,7 +204,8 @@ same circuits, are density_typ 0.625 (160 ones) and int1_offset_sigma 1.00 mV. T
 and 1.22 mV.
 
 The density at ss_cold and ff_hot follows the product of R_in and C_dac1, so the full scale is 1.02 V at tt,
-1.26 V at ss_cold and 0.81 V at ff_hot (model bench), and the usable input range is +-0.65 V. Both corners keep
+1.26 V at ss_cold and 0.81 V at ff_hot (model bench), and the usable input range is +-0.65 V at the three corners, less at -40 C on
+a fast part (datasheet). Both corners keep
 at least two counts of margin to their window. The same run printed these figures:
 
 | Figure | tt | ss_cold | ff_hot | Bench |

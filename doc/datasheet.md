@@ -59,8 +59,9 @@ and the density is that of the whole modulator at +0.25 V differential over 256 
 | Ones density at +0.25 V, transistors | 0.617 (158 of 256) | 0.598 (153) | 0.652 (167) | modulator, extracted core |
 | Ones density at +0.25 V, model | 0.621 (159) | 0.598 | 0.656 (168) | modulator, model |
 
-The usable input range is +-0.65 V differential, the smallest full scale less a margin for overload. A
-full-scale trim of R_in is not built, so a system that needs the absolute gain must calibrate it.
+The usable input range is +-0.65 V differential at the three corners. At -40 C on a fast part, where the full
+scale falls to 0.749 V (drift table), an input of +-0.65 V overloads the loop. A full-scale trim of R_in is not
+built, so a system that needs the absolute gain must calibrate it.
 
 The full scale drifts with temperature at a fixed R_in, because res_high_po rises with temperature and the
 MIM ratio does not. AC runs of the two integrators at -40, 27 and 105 C at each process with its passives
