@@ -106,7 +106,10 @@ to 7.2 ns; a capacitor on the pull-up's gate took
 nominal m at ff_hot from +0.036% to +0.049% and the coefficient to -2.91%. The steer sink now takes 45 uA,
 so the output stage keeps more current near either end, and the PMOS cascodes (8/0.35), the mirror (12/1) and
 the shields (0.15 um long) make the PMOS fold node smaller: 56.4, 58.9 and 57.0 deg at worst at tt, ss_cold
-and ff_hot, and 53.9 deg or more at the four crossings (commit 26c4e4d, schematic).
+and ff_hot, and 53.9 deg or more at the four crossings (commit 26c4e4d, schematic). The plateau half-width
+moved from 9.2, 7.7 and 9.7 ns to 9.0, 8.5 and 9.7 ns at the three corners, and at the crossings
+(`signoff sim benches/blocks.toml cosine_loop`) from 7.1 to 6.6 ns at the slow, hot, high-passive one, 7.5 to
+7.2 ns at the fast, hot, high-passive one, 10.8 to 9.6 ns and 10.6 to 10.5 ns at the two low-passive ones.
 
 ## Integrators
 
