@@ -170,7 +170,7 @@ figures with the model's parameters and sweeps.
 | int1_cm_pm | 50 deg at least | 84.8 | 89.9 | 84.9 | int1_loop |
 | int2_dm_pm | 50 deg at least | 66.8 | 69.5 | 64.5 | int2_loop |
 | int2_cm_pm | 50 deg at least | 75.0 | 83.5 | 73.4 | int2_loop |
-| buffer_pm, each buffer | 50 deg at least | 66.3 | 76.7 | 54.5 | cosine_loop |
+| buffer_pm, each buffer, worst of six output levels (CI run of 093b864) | 50 deg at least | 56.4 at 0.02 V | 58.9 at 0.02 V | 57.0 at 0.98 V | cosine_loop |
 | testmode_density (the project's own), TEST high, +FS input, 128 clocks | 0.48 to 0.52 | 0.500 | | | testmode |
 | logic_bench, testbench failures | 0 | 0 of 39 checks | | | logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic |

@@ -103,7 +103,7 @@ trim is built, holds the same drift.
 | OTA1 static departure, input-referred (the project's own) | 60 uV | 18 uV | 18 uV | 872 uV, missed | int1_linearity, extracted core |
 | OTA1 loop phase margin, differential and common mode | 50 deg | 73.2, 84.8 | 76.8, 89.9 | 71.7, 84.9 | int1_loop, extracted core |
 | OTA2 loop phase margin, differential and common mode | 50 deg | 66.8, 75.0 | 69.5, 83.5 | 64.5, 73.4 | int2_loop, schematic |
-| Cosine buffer phase margin, worst of the two | 50 deg | 66.3 | 76.7 | 54.5 | cosine_loop, schematic |
+| Cosine buffer phase margin, worst of the two and of six output levels from 0.02 to 0.98 V (CI run of 093b864) | 50 deg | 56.4 at 0.02 V | 58.9 at 0.02 V | 57.0 at 0.98 V | cosine_loop, schematic |
 | Ones density with TEST high, +FS driven (the project's own) | 0.48 to 0.52 | 0.500 | | | testmode, extracted core |
 | Clocks of the test-mode run where BS differs from the delivered bit (the project's own) | 0 | 0 of 128 | | | testmode, extracted core |
 
